@@ -1,0 +1,40 @@
+#------------------------------------------------------------------------------
+# wrdata.py : reader for ngspice wrdata tables
+#------------------------------------------------------------------------------
+"""Read tables written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+
+import numpy as np
+
+
+class WrdataError(ValueError):
+    pass
+
+
+def read_wrdata(path):
+    """Return (scale, {name: complex array}) from an AC table, real and imaginary columns paired."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WrdataError(f"{path}: {error.strerror}") from error
+
+    if len(header) < 3 or (len(header) - 1) % 2:
+        raise WrdataError(f"{path}: header {header!r} is not a scale and value pairs")
+    if not rows:
+        raise WrdataError(f"{path}: no data rows")
+
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WrdataError(f"{path}: unparsed row ({error})") from error
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise WrdataError(f"{path}: rows do not match the header's {len(header)} columns")
+    if not np.all(np.isfinite(table)):
+        raise WrdataError(f"{path}: a value is not finite")
+
+    names = header[1::2]
+    if header[2::2] != names:
+        raise WrdataError(f"{path}: columns are not real and imaginary pairs")
+    vectors = {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(names)}
+    return table[:, 0], vectors

@@ -1,0 +1,32 @@
+*------------------------------------------------------------------------------
+* ldo_core.spice : capless regulator core, all analog blocks wired
+*------------------------------------------------------------------------------
+.subckt ldo_core VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2
+
+* bias
+Xbias VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM ldo_bias
+
+* error amplifier and compensation
+Xota  VIN VSS VREF FB OUT IB_OTA EN_AMP ldo_ota
+Xcomp OUT VIN ldo_comp
+
+* output stage
+Xbuf  VIN VSS OUT GATE IB_BUF EN_AMP ldo_buffer
+Xpass VIN GATE VOUT SENSE EN_AMP ldo_pass
+
+* feedback
+* The divider opens with the bias, so FB has settled before the OTA is released.
+Xdiv  VSENSE FB VSS EN_BIAS ldo_divider
+
+* current limit
+Xilim VIN VSS SENSE VOUT OUT ILIM0 ILIM1 ILIM2 IB_LIM EN_AMP ldo_ilim
+
+* estimated wire loads
+Cw_out    OUT    VIN 15f
+Cw_gate   GATE   VSS 30f
+Cw_fb     FB     VSS 10f
+Cw_sense  SENSE  VSS 10f
+Cw_ib_ota IB_OTA VSS 20f
+Cw_ib_buf IB_BUF VSS 20f
+Cw_ib_lim IB_LIM VSS 20f
+.ends ldo_core

@@ -1,0 +1,27 @@
+*------------------------------------------------------------------------------
+* ldo_pass.spice : pass array, replica finger and disconnect switch
+*------------------------------------------------------------------------------
+.subckt ldo_pass VIN GATE VOUT SENSE EN
+
+* enable inverter
+XMIP ENB EN VIN  VIN sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN ENB EN 0    0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* disconnect switch
+* 16 x 10 um keeps the drop near 15 mV at 0.6 mA, ss, -20 C (85 ohm for 50 um).
+* Regular threshold, so the stack with the off pass array leaks little at ff, 85 C.
+XMSW VSW ENB VIN VIN sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=16 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* pass array
+* 32 fingers of 5 um give 0.6 mA at Vsg 0.72 V and Vsd 0.37 V at ss, -20 C.
+XMP VOUT GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* replica finger
+* Same size and bin as one array finger, so the ratio is the finger count.
+XMR SENSE GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* estimated wire loads
+Cw_vsw  VSW  0 60f
+Cw_gate GATE 0 40f
+Cw_enb  ENB  0 2f
+.ends ldo_pass
