@@ -19,6 +19,10 @@ Vota   dota ib_ota 0
 Vbuf   dbuf ib_buf 0
 Vlim   dlim ib_lim 0
 
+* Gear integration: the trapezoidal rule rings in the junction charges and
+* makes the branch current alternate from step to step by 20%.
+.option method=gear
+
 .control
 save v(rail) v(en_bias) i(vota) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.su) v(xdut.n1) v(xdut.n2) v(xdut.ns) v(vin) v(xdut.enb)
 tran 5n 11u

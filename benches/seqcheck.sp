@@ -25,7 +25,7 @@ Vhalf half 0 {vdd/2}
 * ----------------------------------------------------------------------------
 * Sequencer and loads
 * ----------------------------------------------------------------------------
-Xseq vin 0 clk en en_bias en_amp ilim0 ilim1 ilim2 ready ldo_seq_cosim
+Xseq vin 0 clk en vin en_bias en_amp ilim0 ilim1 ilim2 ready ldo_seq_cosim
 
 Cbias  en_bias 0 50f
 Camp   en_amp  0 50f

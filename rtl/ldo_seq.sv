@@ -11,6 +11,7 @@ module ldo_seq #(
 ) (
   input  logic       clk,
   input  logic       en,
+  input  logic       por_n,
   output logic       en_bias,
   output logic       en_amp,
   output logic [2:0] ilim,
@@ -44,15 +45,20 @@ module ldo_seq #(
   // --------------------------------------------------------------------------
   // Enable synchroniser
   // --------------------------------------------------------------------------
-  // EN low clears both stages at once, with or without a clock. The second
-  // stage rises only on a clock edge, so it releases the sequencer's own
-  // clear synchronously, and it drives en_bias directly to save the cycle
-  // that a separate bias register would cost.
+  // EN low or the power-on reset clears both stages at once, with or without
+  // a clock. The power-on reset covers EN tied to VIN, where EN never falls
+  // and the flops would start from their power-up states. The second stage
+  // rises only on a clock edge, so it releases the sequencer's own clear
+  // synchronously, and it drives en_bias directly to save the cycle that a
+  // separate bias register would cost.
   logic [1:0] sync;
   logic       armed;
+  logic       enabled;
 
-  always_ff @(posedge clk or negedge en)
-    if (!en) sync <= 2'b00;
+  assign enabled = en & por_n;
+
+  always_ff @(posedge clk or negedge enabled)
+    if (!enabled) sync <= 2'b00;
     else     sync <= {sync[0], 1'b1};
 
   assign armed   = sync[1];

@@ -18,7 +18,8 @@ XMCS GATE IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=14 ad=0.58 as=0.58 pd=4.5
 * source follower
 * Body tied to its own source in its own n-well: no body effect, and the well
 * does not load GATE with a junction to VIN.
-* 4 x 5 um at L 0.35 um keeps Vsg near 0.54 V at ss, -20 C.
+* 8 x 5 um at L 0.7 um, Vsg 0.48 V at typical. At L 0.35 um the Vsg moved
+* with the OTA output through channel-length modulation.
 XMF FD IN GATE GATE sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * drain switch, opened in power-down

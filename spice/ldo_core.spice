@@ -12,7 +12,7 @@ Xcomp OUT VIN ldo_comp
 
 * output stage
 Xbuf  VIN VSS OUT GATE IB_BUF EN_AMP ldo_buffer
-Xpass VIN GATE VOUT SENSE EN_AMP ldo_pass
+Xpass VIN VSS GATE VOUT SENSE EN_AMP ldo_pass
 
 * feedback
 * The divider opens with the bias, so FB has settled before the OTA is released.

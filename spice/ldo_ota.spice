@@ -22,8 +22,9 @@ XMT  TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58
 XM1  FL INM SL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2  FR INP SR TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* degeneration, about 20 kohm a side
-* Sets gm1 near 27 uS at a 4 uA tail, so Cc stays small enough for the wake-up travel.
+* degeneration, about 10 kohm a side
+* Holds the pair's effective gm near 23 uS at a 4 uA tail (typical), so Cc
+* stays small enough for the wake-up travel.
 XRSL TAIL SL VSS sky130_fd_pr__res_high_po w=1 l=30
 XRSR TAIL SR VSS sky130_fd_pr__res_high_po w=1 l=30
 

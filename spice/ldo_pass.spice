@@ -1,11 +1,11 @@
 *------------------------------------------------------------------------------
 * ldo_pass.spice : pass array, replica finger and disconnect switch
 *------------------------------------------------------------------------------
-.subckt ldo_pass VIN GATE VOUT SENSE EN
+.subckt ldo_pass VIN VSS GATE VOUT SENSE EN
 
 * enable inverter
 XMIP ENB EN VIN  VIN sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIN ENB EN 0    0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMIN ENB EN VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * disconnect switch
 * 16 x 10 um keeps the drop near 15 mV at 0.6 mA, ss, -20 C (85 ohm for 50 um).
@@ -21,7 +21,7 @@ XMP VOUT GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=32 ad=1.45 as=1.4
 XMR SENSE GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * estimated wire loads
-Cw_vsw  VSW  0 60f
-Cw_gate GATE 0 40f
-Cw_enb  ENB  0 2f
+Cw_vsw  VSW  VSS 60f
+Cw_gate GATE VSS 40f
+Cw_enb  ENB  VSS 2f
 .ends ldo_pass
