@@ -124,6 +124,13 @@ Cause
    excess current must first slew it by about one clamp threshold.
 
 Fix
-   None yet. No row is missed, since the sequencer steps the code every
-   microsecond and the wake bench's peak equals its final value. The output
-   ringing in the held case stays within 1.5 mV at every corner.
+   The integrating capacitor was halved to about 1 pF (cap_mim_m3_1, 22 um
+   by 22 um). In ``signoff run`` the limhold bench then came within 10% of
+   the limited output 2.8, 1.8 and 4.4 us after EN_AMP at typical, fast_hot
+   and slow_cold (3.9, 2.8 and 5.8 us before), with a first overshoot of 77,
+   45 and 92% over the limited output and ringing under 1 uV. The limit
+   loop's least phase margin rose to 68.1 degrees (slow_cold, code 0; 55.4
+   before), with crossovers of 0.62 to 2.07 MHz. The engage time is still set
+   by slewing the integrator from VIN, so the first microseconds of a wake
+   are not limited; no row is missed, since the sequencer steps the code
+   every microsecond and the wake bench's peak equals its final value.

@@ -76,14 +76,19 @@ XMS3   INT   ILIMB2 T3   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 * Integrating node
 * ----------------------------------------------------------------------------
 * Returned to VIN, so the clamp gate holds its Vsg under rail ripple.
-XCI    INT   VIN  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* About 1 pF: half of the first 2 pF, which had the limit engage 3.9 us
+* after EN_AMP at typical. 1 pF puts the limit loop's crossover at 0.62 to
+* 2.07 MHz over codes 0 and 7 and the three corners (ilim_loop bench).
+XCI    INT   VIN  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XMIU   INT   EN    VIN   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Clamp
 * ----------------------------------------------------------------------------
-* The source resistor sets the clamp transconductance near 25 uS, which puts
-* the limit loop crossover at 1 to 3 MHz with the 2 pF integrator.
+* About 7 uA from MKC. The source resistor degenerates the clamp device so
+* that its transconductance, not a bare device's 20 to 40 uS, sets the limit
+* loop gain; with the 1 pF integrator the loop crosses at 0.62 to 2.07 MHz
+* with 68 to 95 degrees of margin (ilim_loop bench, three corners).
 XMKC   KC    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XRK    KC    KR    VIN  sky130_fd_pr__res_high_po_0p35 l=2
 XMKS   CLAMP INT   KR    VIN  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
