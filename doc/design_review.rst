@@ -1,0 +1,150 @@
+Design review
+=============
+
+1. Scope
+--------
+
+The architecture plan was reviewed before any circuit existed, from the
+specification and the plan alone. The findings are those of the document
+Design Review of the Architecture Plan, section "Failing cases", numbered R1
+to R10 as there. A second review of the plan, again by reading only, raised
+two more cases (S1 and S2). Each case was then run on the schematic, and the
+tables below give the failing case, its severity, the fix or the reason for
+none, and the bench that covers it.
+
+Figures come from ``signoff run signoff/ldo.toml`` on the schematic with
+estimated wire loads, at the typical, slow_cold and fast_hot corners, and
+from its 30-sample fixed-seed mismatch run. No block is drawn yet, so no
+figure here comes from an extracted layout.
+
+2. Findings of the first review
+-------------------------------
+
+The following table lists the ten findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with its figure
+   * - R1
+     - Crossover at 0.5 mA of 11 to 14 MHz leaves 15 degrees or less of
+       phase margin and lets PSRR dip near 10 MHz.
+     - fails phase margin
+     - gm1 Rz set from the simulated pass gm. Crossover 5.9 to 7.1 MHz at
+       500 uA, 1.0 to 1.5 MHz at 50 uA.
+     - loop bench at 50, 150 and 500 uA, both rails, every corner, printing
+       crossover and gain margin. Least phase margin 64.75 degrees
+       (fast_hot, 50 uA, 1.95 V), least gain margin 11.87 dB.
+   * - R2
+     - The FB node's pole with the pair and divider capacitance, and VIN
+       ripple coupled into FB through the pair's n-well.
+     - fails phase margin and the 18 dB stretch row
+     - cap_mim_m3_1 across each divider half in the divider's ratio. The
+       input pair has its own n-well tied to its common source.
+     - loop bench prints the FB to VSENSE ratio, 0.470 to 0.488 at
+       crossover. psrr bench at 1 MHz: 12.91 dB worst (fast_hot, 500 uA,
+       1.6 V) meets the 10 dB row and misses the 18 dB stretch row, which
+       is listed as open.
+   * - R3
+     - The OTA output must travel about 1.2 V through Cc after EN_AMP, so
+       the pass first conducts after READY at slow_cold.
+     - fails ready settled
+     - Degenerated input pair, Cc 5 pF, Rz about 66 kohm.
+     - wake bench prints the travel time, 2.27 us at slow_cold. Error at
+       READY 0% at every corner.
+   * - R4
+     - The step starts at the light-load pass gm, so the undershoot reaches
+       157 to 192 mV.
+     - fails undershoot
+     - The values of R3. The first cut with ideal bias still missed at
+       fast_hot (Design failures, section 7).
+     - step bench at both rails, every corner. 137.92 mV worst (fast_hot,
+       1.95 V) against the 150 mV limit.
+   * - R5
+     - The lvt pass array leaks about 29 uA in power-down at fast_hot.
+     - fails power-down current
+     - pfet_01v8 disconnect switch in series at the pass and replica
+       source, follower drain opened, every other lvt path stacked.
+     - pd bench at fast_hot. 0.1098 uA against the 10 uA limit and the
+       2 uA stretch row.
+   * - R6
+     - A threshold of 0.73 V at slow_cold would break the 0.85 V gate
+       headroom.
+     - rejected
+     - None. The kit model gives about 0.54 V.
+     - swing bench at slow_cold, the first output-stage run. Gate reaches
+       0.697 V at 1.6 V, slow_cold.
+   * - R7
+     - At 50 uA, fast_hot, 1.95 V the OTA cannot shut the pass, so the
+       output rises.
+     - risks regulation
+     - Least pass width that meets slow_cold, low-voltage cascode load.
+     - swing bench prints the pass current at the highest OTA output,
+       15.06 uA at fast_hot, 1.95 V. reg bench worst error 0.421%.
+   * - R8
+     - The pass gm ro of 4 to 15 near the dropout edge cuts PSRR at
+       100 kHz to about 19 dB.
+     - risks PSRR to 100 kHz
+     - Zero raised to about 0.48 MHz (Design failures, section 1).
+     - passgain bench, gm ro 7.51 (fast_hot), 8.77 (typical), 9.94
+       (slow_cold) at 0.5 mA, 1.6 V, held by the project's row at 4 or
+       more. psrr bench worst to 100 kHz 23.59 dB (slow_cold, 500 uA,
+       1.6 V).
+   * - R9
+     - A narrow replica sits in another model bin, so the top limit code
+       trips near the load at slow_cold.
+     - fails regulation and function
+     - The replica is one finger of the array's own size beside it.
+     - wake bench prints the lowest code that regulates, code 2 at every
+       corner. ilim_loop bench prints the limit at code 0 (0.236 to
+       0.284 mA) and code 7 (1.445 to 2.357 mA).
+   * - R10
+     - A proportional clamp cannot both hold the limit and keep its loop
+       stable.
+     - risks wake overshoot and ready settled
+     - Replica current less threshold charges an integrating node of about
+       1 pF that drives the clamp.
+     - limhold bench holds code 0 with the output low. Ringing under
+       0.001 mV, held by the project's limit_ringing row.
+
+3. Cases of the second review
+-----------------------------
+
+The following table lists the two cases of the second review and what the
+simulations showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with its figure
+   * - S1
+     - The limit loop cannot cross over at 1 to 3 MHz with an ordinary
+       clamp device, and no bench showed its stability.
+     - risks wake overshoot
+     - Integrating capacitor cut to about 1 pF and clamp sized with it.
+       Crossover 0.62 to 2.07 MHz at codes 0 and 7.
+     - ilim_loop bench, Tian's method with the limit active at codes 0 and
+       7, every corner. Least phase margin 68.09 degrees (slow_cold,
+       code 0), least gain margin 20.32 dB, held by the project's
+       limit_phase_margin row at 45 degrees or more.
+   * - S2
+     - With EN tied to VIN the sequencer's flops power up in arbitrary
+       states and may raise READY at once.
+     - fails ready settled
+     - ldo_por, a delay on VIN that holds the sequencer in reset (por_n)
+       just as EN low does. It has no level detector, so a slow rail
+       releases it early (1.42 V for a 50 us ramp at typical). That part
+       stays open as por_level in the pending list.
+     - porwake bench, EN tied to VIN, rail ramps of 5 and 50 us. Output
+       1.1981 to 1.2022 V and error at READY at most 0.172%, held by the
+       project's por_function and por_ready_settled rows.
