@@ -1,12 +1,9 @@
 #------------------------------------------------------------------------------
 # loop_post.py : margins of a loop bench's Tian runs
 #------------------------------------------------------------------------------
-# Usage: loop_post.py [RUN [FIGURE_PREFIX]]
-#   RUN            prefix of the two wrdata files, RUN_tv.dat and RUN_ti.dat
-#                  (default "loop": the regulator loop bench)
-#   FIGURE_PREFIX  put before each printed figure name (default none)
-# The voltage run holds v(x) and v(y); where it also holds v(xdut.fb), the
-# divider's transfer is printed.
+# The voltage run holds v(x) and v(y). With --fb NODE it must also hold
+# v(NODE), and the divider's transfer from the break point to NODE is printed.
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -20,16 +17,23 @@ from ldomeas.wrdata import WrdataError, read_wrdata  # noqa: E402
 
 
 def main(argv):
-    run = argv[1] if len(argv) > 1 else "loop"
-    prefix = argv[2] if len(argv) > 2 else ""
+    parser = argparse.ArgumentParser(description="margins of a loop bench's Tian runs")
+    parser.add_argument("--run", default="loop", help="prefix of RUN_tv.dat and RUN_ti.dat")
+    parser.add_argument("--prefix", default="", help="put before each printed figure name")
+    parser.add_argument("--fb", metavar="NODE", help="feedback node whose transfer is printed")
+    args = parser.parse_args(argv[1:])
+    prefix = args.prefix
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        freq_v, voltage_run = read_wrdata(folder / f"{run}_tv.dat")
-        freq_i, current_run = read_wrdata(folder / f"{run}_ti.dat")
+        freq_v, voltage_run = read_wrdata(folder / f"{args.run}_tv.dat")
+        freq_i, current_run = read_wrdata(folder / f"{args.run}_ti.dat")
         if freq_v.shape != freq_i.shape or not np.allclose(freq_v, freq_i):
             raise LoopError("the two runs have different frequency points")
         gain = tian_loop_gain(voltage_run["v(x)"], voltage_run["v(y)"], current_run["i(vi)"])
         result = margins(freq_v, gain)
+        fb_ratio = None
+        if args.fb is not None:
+            fb_ratio = np.abs(voltage_run[f"v({args.fb})"] / voltage_run["v(x)"])
     except (LoopError, WrdataError, KeyError) as error:
         print(f"loop_post: {error}", file=sys.stderr)
         return 1
@@ -42,8 +46,7 @@ def main(argv):
         print(f"{prefix}gain_margin_db = {result.gain_margin_db:.2f}")
 
     # divider transfer at the crossover and at 10 MHz
-    if "v(xdut.fb)" in voltage_run:
-        fb_ratio = np.abs(voltage_run["v(xdut.fb)"] / voltage_run["v(x)"])
+    if fb_ratio is not None:
         for label, at in (("crossover", result.crossover_hz), ("10m", 10e6)):
             value = np.interp(np.log10(at), np.log10(freq_v), fb_ratio)
             print(f"{prefix}fb_ratio_{label} = {value:.4f}")
