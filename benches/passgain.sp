@@ -14,7 +14,9 @@ Xpass vin 0 gate vout sense en ldo_pass
 Vsen  sense vout 0
 Iload vout 0 {iload}
 Vset  set  0 1.2
-Egate gate 0 vout set 1e4
+* The servo is bounded to the rails, or the operating point can settle with
+* the gate tens of volts high, held there by gate tunnelling current.
+Bgate gate 0 V = min(max(1e4*(v(vout) - v(set)), 0), {vdd})
 
 .control
 save v(gate) v(vout) v(vin)

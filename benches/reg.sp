@@ -39,5 +39,13 @@ foreach rail 1.6 1.7 1.8 1.9 1.95
   end
 end
 echo "error_pct = $&worst"
+
+* signed error at mid-range, for the mismatch statistics
+alter vrail dc=1.8
+alter ven dc=1.8
+alter iload dc=250u
+op
+let offset = 100*(v(vout)/1.2 - 1)
+echo "offset_pct = $&offset"
 .endc
 .end

@@ -20,8 +20,14 @@ XMP VOUT GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=32 ad=1.45 as=1.4
 * Same size and bin as one array finger, so the ratio is the finger count.
 XMR SENSE GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* estimated wire loads
-Cw_vsw  VSW  VSS 60f
-Cw_gate GATE VSS 40f
-Cw_enb  ENB  VSS 2f
+* leakage-tracking minimum load
+* Four off fingers of the array's own size sense its leakage, and the NMOS
+* mirror draws ten times the array's own off current from VOUT. Hot and fast,
+* the pass then never runs below about 0.2 mA, so its gate stays 0.2 V below
+* VIN and the follower and OTA keep their saturation margins. At typical the
+* load is under 1 uA.
+XML LK VSW VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLD LK LK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLO VOUT LK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .ends ldo_pass
