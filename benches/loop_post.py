@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
 import numpy as np  # noqa: E402
 
-from ldomeas.loop import LoopError, margins, tian_loop_gain  # noqa: E402
+from ldomeas.loop import LoopError, gain_db_at, margins, tian_loop_gain  # noqa: E402
 from ldomeas.wrdata import WrdataError, read_wrdata  # noqa: E402
 
 
@@ -31,6 +31,7 @@ def main(argv):
             raise LoopError("the two runs have different frequency points")
         gain = tian_loop_gain(voltage_run["v(x)"], voltage_run["v(y)"], current_run["i(vi)"])
         result = margins(freq_v, gain)
+        low_gain_db = gain_db_at(freq_v, gain, 1e3)
         fb_ratio = None
         if args.fb is not None:
             fb_ratio = np.abs(voltage_run[f"v({args.fb})"] / voltage_run["v(x)"])
@@ -40,6 +41,7 @@ def main(argv):
 
     print(f"{prefix}phase_margin_deg = {result.phase_margin_deg:.2f}")
     print(f"{prefix}crossover_mhz = {result.crossover_hz / 1e6:.4g}")
+    print(f"{prefix}gain_1k_db = {low_gain_db:.2f}")
     if result.gain_margin_db is None:
         print("note: the phase stays above -180 degrees to the end of the sweep")
     else:

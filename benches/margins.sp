@@ -31,21 +31,21 @@ let ota_out = v(xdut.out)
 let gate = v(xdut.gate)
 echo "ota_out_v = $&ota_out"
 echo "gate_v = $&gate"
-let mn1 = @m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
+let mn1 = @m.xdut.xota.xmn1a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn1a.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin_mn1_v = $&mn1"
-let mn2 = @m.xdut.xota.xmn2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat]
+let mn2 = @m.xdut.xota.xmn2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin_mn2_v = $&mn2"
-let mn3 = @m.xdut.xota.xmn3.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn3.msky130_fd_pr__nfet_01v8[vdsat]
+let mn3 = @m.xdut.xota.xmn3a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn3a.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin_mn3_v = $&mn3"
-let mn4 = @m.xdut.xota.xmn4.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn4.msky130_fd_pr__nfet_01v8[vdsat]
+let mn4 = @m.xdut.xota.xmn4a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn4a.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin_mn4_v = $&mn4"
-let mp1 = @m.xdut.xota.xmp1.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xota.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+let mp1 = @m.xdut.xota.xmp1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xota.xmp1a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "margin_mp1_v = $&mp1"
-let mp2 = @m.xdut.xota.xmp2.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xota.xmp2.msky130_fd_pr__pfet_01v8[vdsat]
+let mp2 = @m.xdut.xota.xmp2a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xota.xmp2a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "margin_mp2_v = $&mp2"
-let mp3 = @m.xdut.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xota.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mp3 = @m.xdut.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xota.xmp3a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "margin_mp3_v = $&mp3"
-let mp4 = @m.xdut.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xota.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mp4 = @m.xdut.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xota.xmp4a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 echo "margin_mp4_v = $&mp4"
 let mcs = @m.xdut.xbuf.xmcs.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbuf.xmcs.msky130_fd_pr__pfet_01v8[vdsat]
 echo "margin_mcs_v = $&mcs"

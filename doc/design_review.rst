@@ -148,3 +148,95 @@ simulations showed.
      - porwake bench, EN tied to VIN, rail ramps of 5 and 50 us. Output
        1.1981 to 1.2022 V and error at READY at most 0.172%, held by the
        project's por_function and por_ready_settled rows.
+
+4. Cases of the review of the first circuit
+-------------------------------------------
+
+The first circuit was reviewed by simulation outside the three locked
+corners, in the document Design Review of the Architecture Plan, section
+"Review of the First Circuit". The following table lists its nine cases. Its
+figures come from ``signoff run signoff/ldo.toml`` on the revision that drew
+the core, with ldo_ota, ldo_buffer and ldo_pass as extracted netlists, unless
+a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with its figure
+   * - T1
+     - OTA low end. At slow_cold the folding sinks sat at their saturation
+       voltage and the loop gain at 1 kHz fell to 51 dB. At sf_cold the NMOS
+       cascode went into triode and psrr_to_100k fell to 7.5 dB. The
+       follower's Vsg was 0.646 V against 0.55 V.
+     - fails PSRR at a kit process corner
+     - Follower at L 0.35 um, three fingers (Vsg 0.54 V at slow_cold).
+       Wider folding sinks, VCN re-set (Design failures, sections 9 and 11).
+       sf_cold is a corner of the configuration.
+     - Every row holds at sf_cold: psrr_to_100k 23.07 dB there, the worst
+       of all corners. Loop gain at 1 kHz 65.1 dB at slow_cold, 500 uA,
+       1.6 V (loop bench). Saturation margins at least 56 mV (make margins).
+   * - T2
+     - OTA and follower high end. At fs_hot, 50 uA the pass leaked past
+       the load, the output read 3.6 % high, psrr_to_100k 16.6 dB and the
+       undershoot 236 mV.
+     - fails regulation, PSRR and undershoot at a kit process corner
+     - Leakage-tracking minimum load in ldo_pass, regular-threshold OTA
+       mirror with lvt cascodes, VCP re-set (Design failures, sections 10 and
+       11). fs_hot is a corner of the configuration.
+     - Every row holds at fs_hot: regulation 0.09 %, psrr_to_100k at
+       50 uA 29 dB or more, undershoot 45 to 53 mV. The reg bench at 50 uA
+       is part of the regulation row.
+   * - T3
+     - The swing bench read the gate where the OTA had no gain left, or
+       where the current-limit clamp held it.
+     - fails gate headroom, measured wrongly
+     - The bench reads the gate at the lowest OTA output with half its peak
+       incremental gain, with the clamp output held by its own source. The
+       design was then brought within the row.
+     - gate_headroom 0.809 V at slow_cold, 1.6 V (OTA low end 0.31 V).
+   * - T4
+     - Power-on reset released early on a 200 us rail ramp.
+     - fails ready settled
+     - Not done yet. It belongs to the next piece of work, the power-on
+       reset's level condition, and por_level stays open in the pending list.
+     - none yet
+   * - T5
+     - Overload release lifts the output to 1.33 to 1.58 V.
+     - risks the load's supply
+     - Not done yet. It belongs to the next piece of work with the overload
+       bench.
+     - none yet
+   * - T6
+     - At no load the output floated to 1.70 V at fast_hot, 1.95 V.
+     - outside the specified range
+     - Fixed with T2: the leakage-tracking load holds the pass above its
+       own leakage.
+     - lightload bench with ``signoff sim``: 1.2013 V at 0 and 10 uA,
+       fast_hot, 1.95 V. The README states the no-load phase margin.
+   * - T7
+     - Output error sigma 0.82 %, so three sigma plus the systematic error
+       was 2.9 % of the 3 % row.
+     - thin margin on regulation mismatch
+     - Mirror area five times larger, sinks three times, each finger drawing
+       its own mismatch.
+     - make mismatch, recorded in the document Corners and mismatch. The
+       locked regulation_mismatch row reads 1.509 %.
+   * - T8
+     - Capacitance on OUT costs undershoot, PSRR and phase margin once
+       drawn.
+     - risks undershoot, psrr_1m and phase margin
+     - OUT kept short in the drawn OTA and follower.
+     - OUT wiring extracted at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer.
+       Every row runs on the extracted blocks: undershoot 107.1 mV,
+       psrr_1m 11.98 dB, phase margin 53.95 degrees at worst.
+   * - T9
+     - PSRR at 1 MHz is the loop's return difference, so the 18 dB
+       stretch row is out of reach of better gate tracking alone.
+     - misses the stretch row
+     - None in this round.
+     - psrr_1m_stretch 11.98 dB at fs_hot, 500 uA, 1.6 V, listed as open.

@@ -134,3 +134,109 @@ Fix
    by slewing the integrator from VIN, so the first microseconds of a wake
    are not limited; no row is missed, since the sequencer steps the code
    every microsecond and the wake bench's peak equals its final value.
+
+9. Follower headroom lost to its own threshold bin
+--------------------------------------------------
+
+At slow_cold, 0.5 mA the follower (8 fingers of 5 um at L 0.7 um, 11 uA)
+needed a Vsg of 0.646 V against its budget of 0.55 V, so the OTA output had to
+sit at 0.23 V and its folding sinks left saturation. At sf_cold the NMOS
+cascode went into triode and psrr_to_100k fell to 7.5 dB.
+
+Cause
+   The lvt PMOS at L 0.7 um sits in a threshold bin about 0.12 V above the
+   one at L 0.35 um. Width buys little, about 40 mV for each doubling.
+
+Fix
+   The follower went back to L 0.35 um with three fingers (Vsg 0.54 V at
+   slow_cold and 0.59 V at sf_cold, margins bench). The drain ripple that
+   made L 0.35 um a problem before (section 2) now costs 1 to 3 dB of PSRR,
+   which the corner runs absorb.
+
+10. Output high at fs_hot and light load
+----------------------------------------
+
+At process fs, 85 C, 1.95 V and 50 uA the output read 3.6% high. With the
+follower at L 0.35 um the fs_hot psrr bench read 3.5 dB to 100 kHz at 50 uA,
+and the loop bench found no unity crossing at 50 uA.
+
+Cause
+   The pass array leaks 36 uA at a Vsg of zero (fs_hot, Vsd 0.75 V), and
+   54 uA at 37 mV, so the loop must hold its gate within about 40 mV of VIN.
+   No saturated current source between VIN and GATE leaves that little, so
+   the follower's source and the OTA's PMOS load went into triode and the loop
+   lost its gain.
+
+Fix
+   A leakage-tracking minimum load in ldo_pass. Four off fingers of the
+   array's size sense its leakage, and an NMOS mirror draws about ten times
+   the array's own off current from VOUT. The pass then carries at least
+   0.2 mA hot and fast and its gate stays 0.2 V below VIN, while at typical
+   the load is under 1 uA. The ground current rises to 305 uA at fast_hot
+   and 561 uA at fs_hot (iq bench, schematic), where no row applies.
+
+11. No room at the top of the OTA with an lvt mirror
+----------------------------------------------------
+
+With the PMOS mirror moved to pfet_01v8_lvt for headroom, the margins bench
+found the mirror and its cascode on the diode side 0.01 V inside saturation
+at fs_hot.
+
+Cause
+   In a low-voltage cascode mirror the diode side must fit the mirror's and
+   the cascode's saturation voltages within the mirror's own Vsg, and the lvt
+   Vsg at fs_hot is only about 0.3 V.
+
+Fix
+   The mirror is a regular-threshold pfet_01v8 at W/L 10 (four fingers of
+   5 um by 2 um a side), with lvt cascodes. VCN and VCP were re-set so that
+   every device of the output path keeps at least 56 mV above its saturation
+   voltage at both loads and both rails of the five corners (margins bench).
+
+12. False operating point in the pass-gain bench
+------------------------------------------------
+
+With the leakage load in place the passgain bench read a gm ro of -0.006
+at fast_hot, with the pass gate at 54.8 V.
+
+Cause
+   The bench's gate servo was an unbounded voltage-controlled source, and the
+   operating point settled with the gate tens of volts high, held there by
+   gate tunnelling current.
+
+Fix
+   The servo is bounded to the rails. The bench then read 6.32 at fast_hot.
+
+13. Schematic and layout in different model bins
+------------------------------------------------
+
+The drawn OTA showed a DC gain of 58.3 dB at slow_cold against 50.3 dB for
+its schematic (ota_gain bench).
+
+Cause
+   The schematic gave the matched devices as single wide transistors, while
+   the layout draws them as fingers of 4 to 5 um, which fall into other model
+   bins.
+
+Fix
+   The schematic now gives each matched device as fingers of the drawn width,
+   each finger an instance of its own, so that each finger also draws its own
+   mismatch.
+
+14. Follower output resistance row set on a wrong gate capacitance
+------------------------------------------------------------------
+
+The first block row of the drawn follower held its output resistance to
+4 kohm, from an assumed pass-gate capacitance of 0.5 pF. The follower gave
+4.9 to 6.2 kohm on the extracted netlist and on the schematic alike.
+
+Cause
+   The pass array's gate capacitance at 0.5 mA is 0.22 to 0.29 pF over the
+   corners (AC run on the schematic), not 0.5 pF, so the limit did not stand
+   for the budget it came from.
+
+Fix
+   The row now measures what the budget states: the follower's pole at GATE
+   with the pass array as its load at 0.5 mA, held at 80 MHz or more (8 times
+   the highest crossover of 10 MHz). It reads 83 to 121 MHz over the three
+   corners on the extracted netlist.

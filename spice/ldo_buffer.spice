@@ -8,13 +8,14 @@ XMIP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * bias mirror from VIN
-XMD  IB  IB  VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD  IB  IB  VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMOF IB  EN  VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower current source
-* 14 copies of the diode, about 14 uA. W/L of 4 keeps its Vds,sat near 0.12 V
+* 14 times the diode, about 14 uA, in fingers of the diode's own size. W/L
+* of 4 keeps its Vds,sat near 0.12 V
 * at fast_hot, so GATE can rise to VIN - 0.18 V with 50 mV to spare.
-XMCS GATE IB VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=1 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCS GATE IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source follower
 * Body tied to its own source in its own n-well: no body effect, and the well

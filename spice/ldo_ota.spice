@@ -17,10 +17,18 @@ XMBO IB  EN VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMT  TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* 20 um x 2 um for under 1 mV of sigma offset. The pair's n-well is tied to
-* TAIL, so VIN ripple does not reach FB through the gate-to-body capacitance.
-XM1  FL INM SL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2  FR INP SR TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Four fingers of 5 um x 2 um a side for under 1 mV of sigma offset, drawn in
+* common centroid. Each finger is an instance of its own, so that each draws
+* its own mismatch. The pair's n-well is tied to TAIL, so VIN ripple does not
+* reach FB through the gate-to-body capacitance.
+XM1a FL INM SL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1b FL INM SL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1c FL INM SL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1d FL INM SL TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2a FR INP SR TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2b FR INP SR TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2c FR INP SR TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM2d FR INP SR TAIL sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * degeneration, about 10 kohm a side
 * Holds the pair's effective gm near 23 uS at a 4 uA tail (typical), so Cc
@@ -29,26 +37,44 @@ XRSL TAIL SL VSS sky130_fd_pr__res_high_po w=1 l=30
 XRSR TAIL SR VSS sky130_fd_pr__res_high_po w=1 l=30
 
 * folding sinks, 4 uA each
-* Long for matching, W/L of 4 for a Vds,sat under 0.08 V at sf_cold: their
+* Four fingers of 6 um x 4 um a side, long for matching and wide for a low
+* Vds,sat, so that the OTA keeps half its gain down to 0.26 V at slow_cold:
+* their
 * mismatch reaches the input multiplied by gm/gm1, about 4.
-XMN1 FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2 FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN1a FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1b FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1c FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1d FL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2a FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2b FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2c FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2d FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NMOS cascodes, 2 uA each
-XMN3 XL  VCN FL VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN4 OUT VCN FR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN3a XL VCN FL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3b XL VCN FL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4a OUT VCN FR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4b OUT VCN FR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * low-voltage PMOS cascode mirror to VIN
 * Regular-threshold mirror, so its Vsg leaves XL high enough for MN3 at
 * sf_cold; 40 um2 each for its share of the offset. lvt cascodes at W/L 16.
-XMP1 PL XL  VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP2 PR XL  VIN VIN sky130_fd_pr__pfet_01v8 w=20 l=2  ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP3 XL VCP PL  VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP4 OUT VCP PR VIN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1a PL XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP1b PL XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP1c PL XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP1d PL XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2a PR XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2b PR XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2c PR XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2d PR XL VIN VIN sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP3a XL VCP PL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3b XL VCP PL VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4a OUT VCP PR VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4b OUT VCP PR VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBN, 1 uA into a quarter-size sink
 XMB1 VBN IB  VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCN, a long narrow diode at 0.5 uA

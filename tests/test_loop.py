@@ -8,7 +8,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ldomeas.loop import LoopError, margins, tian_loop_gain
+from ldomeas.loop import LoopError, gain_db_at, margins, tian_loop_gain
 from ldomeas.wrdata import read_wrdata
 
 FREQ = np.logspace(3, 9, 1201)
@@ -131,3 +131,16 @@ def test_tian_matches_return_ratio(tmp_path):
     assert margins(freq, measured).phase_margin_deg == pytest.approx(
         margins(freq, expected).phase_margin_deg, abs=0.05
     )
+
+
+def test_gain_at_a_frequency_of_a_single_pole():
+    freq = np.logspace(2, 6, 81)
+    gain = 1000 / (1 + 1j * freq / 1e3)
+    assert gain_db_at(freq, gain, 1e3) == pytest.approx(60 - 3.01, abs=0.05)
+    assert gain_db_at(freq, gain, 1e5) == pytest.approx(20, abs=0.05)
+
+
+def test_gain_outside_the_sweep_fails():
+    freq = np.logspace(3, 6, 31)
+    with pytest.raises(LoopError):
+        gain_db_at(freq, np.ones(31), 100)

@@ -88,3 +88,14 @@ def margins(freq, gain):
             break
 
     return Margins(crossover_hz=worst[0], phase_margin_deg=worst[1], gain_margin_db=gain_margin)
+
+
+def gain_db_at(freq, gain, at):
+    """Loop-gain magnitude in dB at one frequency, interpolated in log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude_db = 20 * np.log10(np.abs(np.asarray(gain, dtype=complex)))
+    if freq.size < 2 or freq.size != magnitude_db.size:
+        raise LoopError("need matching frequency and gain vectors")
+    if not freq[0] <= at <= freq[-1]:
+        raise LoopError(f"{at:g} Hz lies outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(np.log10(at), np.log10(freq), magnitude_db))

@@ -1,0 +1,417 @@
+# ==============================================================================
+# ldo_ota.py : hand layout of the folded-cascode error amplifier
+# ==============================================================================
+from draw import mos, port, rect, res_high_po, strap, tap_ring, via
+
+GAP = 0.27      # diffusion gap between units of one matched group
+SPACE = 0.8     # gap between unrelated devices in a bias row
+TRACK = 0.4     # met2 track height, room for a via2
+SINK_W = 6      # folding sink finger width
+PITCH = 0.55    # met2 track pitch
+
+# bias bus, met3 columns from the NMOS bias row to the PMOS bias row
+BUS = {"TAIL": 38.0, "VCN": 38.8, "VCP": 39.6, "VBN": 40.4, "ENB": 41.2, "EN": 42.0}
+
+
+def box(b):
+    return b.left, b.bottom, b.right, b.top
+
+
+def grid(v):
+    return round(v / 0.005) * 0.005
+
+
+def span(l, nf, dummy=None):
+    """Diffusion width of a mos() group: 0.29 um strips, dummies included."""
+    width = (nf + 1) * 0.29 + nf * l
+    if dummy == "shared":
+        width += 2 * (0.29 + l)
+    elif dummy == "split":
+        width += 2 * (2 * 0.29 + l + GAP)
+    return grid(width)
+
+
+def contact(c, b, y1, y2, hi="met2"):
+    """A via from a met1 strip at y1..y2, widened where it reaches met3."""
+    if hi == "met3":
+        x = grid((b.left + b.right) / 2)
+        return via(c, x - 0.19, y1, x + 0.19, y2, "met1", "met3")
+    return via(c, b.left, y1, b.right, y2)
+
+
+def column(c, x, y1, y2):
+    return rect(c, "met3", x - 0.15, y1, x + 0.15, y2)
+
+
+def drop(c, x, y1, y2):
+    """A via2 from a met2 track to a met3 column."""
+    return via(c, x - 0.19, y1, x + 0.19, y2, "met2", "met3")
+
+
+def rail(c, x1, y1, net):
+    """A met2 rail from x1 to the bus column of net, with a via2 at the column."""
+    x = BUS[net]
+    rect(c, "met2", x1, y1, x + 0.19, y1 + TRACK)
+    drop(c, x, y1, y1 + TRACK)
+
+
+def implant(c, layer, boxes, margin):
+    """One implant over a matched group, so the gaps between its units carry no
+    implant edges."""
+    x1, y1 = min(b.left for b in boxes), min(b.bottom for b in boxes)
+    x2, y2 = max(b.right for b in boxes), max(b.top for b in boxes)
+    rect(c, layer, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
+
+
+def bridge(c, layer, a, b):
+    """Implant across the gap between two neighbouring rings of one kind (outer
+    boxes a and b), which are closer than the implant spacing allows."""
+    if a.right <= b.left or b.right <= a.left:
+        lo, hi = (a, b) if a.right <= b.left else (b, a)
+        y1, y2 = max(a.bottom, b.bottom) - 0.125, min(a.top, b.top) + 0.125
+        rect(c, layer, lo.right, y1, hi.left, y2)
+    else:
+        lo, hi = (a, b) if a.top <= b.bottom else (b, a)
+        x1, x2 = max(a.left, b.left) - 0.125, min(a.right, b.right) + 0.125
+        rect(c, layer, x1, lo.top, x2, hi.bottom)
+
+
+def corners(c, ring):
+    """li over the corner cuts of a ring, out to its outer edge. Where the
+    first cut of a side lands at the corner, the ring's own li encloses it by
+    only 0.06 um on two adjacent sides (li.5)."""
+    o, i = ring.outer, ring.inner
+    for x in (o.left, o.right - 0.6):
+        for y1, y2 in ((o.bottom + 0.06, i.bottom - 0.06), (i.top + 0.06, o.top - 0.06)):
+            rect(c, "li", x, y1, x + 0.6, y2)
+
+
+def draw(layout):
+    c = layout.create_cell("ldo_ota")
+
+    # --------------------------------------------------------------------------
+    # Input pair
+    # --------------------------------------------------------------------------
+    # ABBA in fingers of 5 um, each unit its own diffusion because the two
+    # halves share no terminal. Gate bars face the bottom edge, where INP and
+    # INM leave the cell.
+    yp = 1.6
+
+    # The resistor heads sit level with the SL, SR and TAIL tracks over the
+    # pair. A resistor ring reaches 0.91 um beyond the poly (rpm, gap, tap).
+    left_res = res_high_po(c, 0.91, yp - 0.4, w=1, l=30, n=4)
+    left_ring = tap_ring(c, *box(left_res.box), kind="p", gap=0.42)
+    x = left_ring.outer.right + 1.2 + 0.46 + 0.18
+    units = []
+    for nf in (1, 2, 2, 2, 2, 1):
+        m = mos(c, x, yp, "pfet_01v8_lvt", w=5, l=2, nf=nf, gate="bottom")
+        units.append(m)
+        x = m.diff.right + GAP
+    left, a1, b2, b3, a4, right = units
+    xc = grid((left.diff.left + right.diff.right) / 2)
+    pair_ring = tap_ring(c, left.box.left, yp - 1.25, right.box.right, left.box.top + 0.2, kind="n", well=True)
+    ring_top, ring_left, ring_right = pair_ring.m1[1:]
+    implant(c, "psdm", [u.diff for u in units], 0.125)
+    implant(c, "lvtn", [u.diff for u in units], 0.18)
+
+    # dummies tied to TAIL, the pair's well
+    for d in (left, right):
+        for s in d.sd:
+            rect(c, "met1", s.left, d.g.bottom, s.right, s.bottom)
+        strap(c, d.sd, ring_top.bottom, ring_top.top)
+
+    # degeneration, one resistor each side, drawn alike
+    right_res = res_high_po(c, pair_ring.outer.right + 1.2 + 0.91, yp - 0.4, w=1, l=30, n=4)
+    right_ring = tap_ring(c, *box(right_res.box), kind="p", gap=0.42)
+
+    # sources and drains
+    sl = (yp + 0.1, yp + 0.42)
+    sr = (yp + 0.7, yp + 1.02)
+    tail = (yp + 1.3, yp + 1.7)
+    fl = (yp + 2.8, yp + 2.8 + TRACK)
+    fr = (yp + 3.6, yp + 3.6 + TRACK)
+    for s in a1.s + a4.s:
+        contact(c, s, *sl)
+    rect(c, "met2", left_res.b.left, sl[0], a4.s[-1].right, sl[1])
+    contact(c, left_res.b, *sl)
+    for s in b2.s + b3.s:
+        contact(c, s, *sr)
+    rect(c, "met2", b2.s[0].left, sr[0], right_res.b.right, sr[1])
+    contact(c, right_res.b, *sr)
+    for d in a1.d + a4.d:
+        contact(c, d, *fl)
+    rect(c, "met2", a1.d[0].left, fl[0], a4.d[0].right, fl[1])
+    for d in b2.d + b3.d:
+        contact(c, d, *fr)
+    rect(c, "met2", b2.d[0].left, fr[0], b3.d[0].right, fr[1])
+
+    # TAIL from the well ring to both resistors and the bus
+    contact(c, ring_left, *tail)
+    rect(c, "met2", left_res.a.left, tail[0], ring_left.right, tail[1])
+    contact(c, left_res.a, *tail)
+    contact(c, ring_right, *tail)
+    contact(c, right_res.a, *tail)
+    rail(c, ring_right.left, tail[0], "TAIL")
+
+    # gates
+    rect(c, "met1", b2.g.right, b2.g.bottom, b3.g.left, b3.g.top)
+    inm = (yp - 1.1, yp - 0.8)
+    for a in (a1, a4):
+        via(c, a.g.left, a.g.bottom, a.g.right, a.g.top)
+        rect(c, "met2", a.g.left, inm[0], a.g.right, a.g.top)
+    rect(c, "met2", a1.g.left, inm[0], a4.g.right, inm[1])
+    xj = grid((b2.diff.right + b3.diff.left) / 2)
+    via(c, xj - 0.19, yp - 0.605, xj + 0.19, yp - 0.205, "met1", "met3")
+    edge = pair_ring.well.bottom
+    port(c, "INP", column(c, xj, edge, yp - 0.205), "met3")
+    port(c, "INM", rect(c, "met2", a1.g.left, edge, a1.g.left + 0.6, inm[1]), "met2")
+
+    # --------------------------------------------------------------------------
+    # NMOS bias, above the pair
+    # --------------------------------------------------------------------------
+    # Tops aligned so the gate straps line up. XMB2 is one finger of the
+    # sinks' own size, a quarter of the sinks it sets.
+    top = pair_ring.well.top + 0.48 + 0.46 + SINK_W + 0.125
+    inner_left = left_ring.outer.right + 0.5 + 0.46
+    x = inner_left + 0.8
+    devices = []
+    for w, l in ((0.5, 0.15), (1, 0.15), (SINK_W, 4), (1, 4), (0.42, 4.5)):
+        m = mos(c, x, top - w, "nfet_01v8", w=w, l=l)
+        devices.append(m)
+        x = m.diff.right + SPACE
+    mn_en, mb3, mb2, mb7, mb5 = devices
+    rails = {net: (top + 0.65 + i * PITCH, top + 0.65 + i * PITCH + TRACK)
+             for i, net in enumerate(("VCN", "VCP", "VBN", "ENB", "EN"))}
+    nbias_ring = tap_ring(c, inner_left, top - SINK_W - 0.125, right_ring.outer.left - 0.96,
+                          rails["EN"][1] + 0.05, kind="p")
+    nbias_bottom = nbias_ring.m1[0]
+    bridge(c, "psdm", left_ring.outer, nbias_ring.outer)
+    bridge(c, "psdm", nbias_ring.outer, right_ring.outer)
+
+    # sources to the ring: MIN sd0, MB3 sd0, MB2 sd1, MB7 sd0, MB5 sd0
+    strap(c, [mn_en.sd[0], mb3.sd[0], mb2.sd[1], mb7.sd[0], mb5.sd[0]], nbias_bottom.bottom, nbias_bottom.top)
+
+    # VBN: MB3 drain to the MB2 diode, MB2 and MB7 gates
+    rect(c, "met1", mb3.sd[1].left, top - 0.6, mb2.sd[0].right, top - 0.3)
+    rect(c, "met1", mb2.sd[0].left, top, mb2.sd[0].right, mb2.g.bottom)
+    rect(c, "met1", mb2.g.right, mb2.g.bottom, mb7.g.left, mb7.g.top)
+    via(c, mb2.g.left, mb2.g.bottom, mb2.g.right, mb2.g.top)
+    rect(c, "met2", mb2.g.left, mb2.g.bottom, mb2.g.left + 0.6, rails["VBN"][1])
+    rail(c, mb2.g.left, rails["VBN"][0], "VBN")
+
+    # VCN diode
+    rect(c, "met1", mb5.sd[1].left, top, mb5.sd[1].right, mb5.g.bottom)
+    via(c, mb5.g.left, mb5.g.bottom, mb5.g.right, mb5.g.top)
+    rect(c, "met2", mb5.g.left, mb5.g.bottom, mb5.g.left + 0.6, rails["VCN"][1])
+    rail(c, mb5.g.left, rails["VCN"][0], "VCN")
+
+    # VCP from MB7
+    p = contact(c, mb7.sd[1], top - 0.4, top)
+    rect(c, "met2", p.left, p.bottom, p.right, rails["VCP"][1])
+    rail(c, p.left, rails["VCP"][0], "VCP")
+
+    # ENB: MIN drain to the MB3 gate
+    p = contact(c, mn_en.sd[1], top - 0.4, top)
+    rect(c, "met2", p.left, p.bottom, p.right, rails["ENB"][1])
+    via(c, mb3.g.left, mb3.g.bottom, mb3.g.right, mb3.g.top)
+    rect(c, "met2", mb3.g.left, mb3.g.bottom, mb3.g.right, rails["ENB"][1])
+    rail(c, p.left, rails["ENB"][0], "ENB")
+
+    # EN: MIN gate strap, extended to the left for its via
+    g = rect(c, "met1", mn_en.g.left - 0.6, mn_en.g.bottom, mn_en.g.right, mn_en.g.top)
+    via(c, g.left, g.bottom, g.left + 0.5, g.top)
+    rect(c, "met2", g.left, g.bottom, g.left + 0.5, rails["EN"][1])
+    rail(c, g.left, rails["EN"][0], "EN")
+
+    # --------------------------------------------------------------------------
+    # Folding sinks and NMOS cascodes
+    # --------------------------------------------------------------------------
+    # Sinks ABBA in 6 um x 4 um fingers with shared dummies on VSS. FR joins
+    # the inner drains below the wide FL track, so the drains need no crossing.
+    row_a = max(nbias_ring.outer.top, left_ring.outer.top, right_ring.outer.top)
+    ys = grid(row_a + 0.4 + 0.46 + 0.485)
+    sinks = mos(c, grid(xc - span(4, 8, "shared") / 2), ys, "nfet_01v8", w=SINK_W, l=4, nf=8, dummy="shared")
+    d0, d1, d2, d3 = sinks.d
+    sink_fr = (ys + SINK_W + 0.75, ys + SINK_W + 0.75 + TRACK)
+    sink_fl = (ys + SINK_W + 1.35, ys + SINK_W + 1.35 + TRACK)
+
+    yc = ys + SINK_W + 2.2
+    cascode = span(0.5, 2, "split")
+    mn3 = mos(c, grid(xc - 0.3 - cascode), yc, "nfet_01v8", w=4, l=0.5, nf=2, dummy="split")
+    mn4 = mos(c, grid(xc + 0.3), yc, "nfet_01v8", w=4, l=0.5, nf=2, dummy="split")
+    sink_ring = tap_ring(c, sinks.box.left, sinks.box.bottom, sinks.box.right, yc + 4.705, kind="p")
+    vss, sink_top, sink_right = sink_ring.m1[0], sink_ring.m1[1], sink_ring.m1[3]
+    bridge(c, "psdm", nbias_ring.outer, sink_ring.outer)
+    implant(c, "nsdm", [mn3.diff, mn4.diff], 0.125)
+    strap(c, sinks.s + sinks.dummy, vss.bottom, vss.top)
+
+    # drains up to the tracks
+    for d, track in ((d0, sink_fl), (d1, sink_fr), (d2, sink_fr), (d3, sink_fl)):
+        p = contact(c, d, ys + 3.68, ys + 4.0)
+        rect(c, "met2", p.left, p.bottom, p.right, track[1])
+    rect(c, "met2", d1.left, sink_fr[0], d2.right, sink_fr[1])
+    rect(c, "met2", d0.left, sink_fl[0], d3.right, sink_fl[1])
+
+    # pair drains up from the input pair
+    xfl, xfr = grid(xc - 1.2), grid(xc + 1.2)
+    drop(c, xfl, *fl)
+    column(c, xfl, fl[0], sink_fl[1])
+    drop(c, xfl, *sink_fl)
+    drop(c, xfr, *fr)
+    column(c, xfr, fr[0], sink_fr[1])
+    drop(c, xfr, *sink_fr)
+
+    # cascode sources down to the tracks
+    for m, track in ((mn3, sink_fl), (mn4, sink_fr)):
+        for s in m.s:
+            rect(c, "met1", s.left, track[0], s.right, s.bottom)
+            contact(c, s, *track)
+
+    # dummies to the ring top
+    for m in (mn3, mn4):
+        for b in m.dummy:
+            rect(c, "met1", b.left, b.bottom, b.right, sink_top.top)
+
+    # VCN gates to the bus
+    for m in (mn3, mn4):
+        via(c, m.g.left, m.g.bottom, m.g.right, m.g.top)
+    rail(c, mn3.g.left, mn3.g.bottom, "VCN")
+
+    # VBN along the sink gate strap to the bus
+    g = rect(c, "met1", sinks.g.right, sinks.g.bottom, sink_right.left - 0.2, sinks.g.top)
+    x = BUS["VBN"]
+    via(c, x - 0.19, g.bottom - 0.07, x + 0.19, g.top + 0.07, "met1", "met3")
+
+    # XL and OUT leave upwards in met3
+    xl = contact(c, mn3.d[0], yc + 3.0, yc + 3.4, "met3")
+    out = contact(c, mn4.d[0], yc + 3.0, yc + 3.4, "met3")
+
+    # --------------------------------------------------------------------------
+    # PMOS cascodes and mirror
+    # --------------------------------------------------------------------------
+    # Cascodes straight above the NMOS ones, so XL and OUT run a few um. The
+    # mirror is ABBA like the sinks, with PR joined above the wide PL track.
+    # The OUT pull-up sits beside MP4 rather than with the other enable
+    # devices, to keep OUT short.
+    yc2 = grid(sink_ring.outer.top + 0.7 + 0.46 + 0.505)
+    mp3 = mos(c, mn3.diff.left, yc2, "pfet_01v8_lvt", w=4, l=0.5, nf=2, dummy="split", gate="bottom")
+    mp4 = mos(c, mn4.diff.left, yc2, "pfet_01v8_lvt", w=4, l=0.5, nf=2, dummy="split", gate="bottom")
+    mpu = mos(c, mp4.diff.right + 0.6, yc2, "pfet_01v8", w=1, l=0.15)
+    track_pl = (yc2 + 4.7, yc2 + 4.7 + TRACK)
+    track_pr = (yc2 + 5.3, yc2 + 5.3 + TRACK)
+    ym = yc2 + 6.35
+    mirror = mos(c, grid(xc - span(2, 8, "shared") / 2), ym, "pfet_01v8", w=5, l=2, nf=8, dummy="shared",
+                 gate="bottom")
+    m0, m1, m2, m3 = mirror.d
+    mirror_ring = tap_ring(c, mirror.box.left, mp3.box.bottom, mirror.box.right, mirror.box.top, kind="n",
+                           well=True)
+    vin, vin_top = mirror_ring.m1[0], mirror_ring.m1[1]
+    implant(c, "psdm", [mp3.diff, mp4.diff, mpu.diff], 0.125)
+    implant(c, "lvtn", [mp3.diff, mp4.diff], 0.18)
+    strap(c, mirror.s + mirror.dummy, vin_top.bottom, vin_top.top)
+
+    # mirror drains down to the tracks
+    for d, track in ((m0, track_pl), (m1, track_pr), (m2, track_pr), (m3, track_pl)):
+        p = contact(c, d, ym, ym + 0.32)
+        rect(c, "met2", p.left, track[0], p.right, p.top)
+    rect(c, "met2", m1.left, track_pr[0], max(m2.right, mp4.s[-1].right), track_pr[1])
+    rect(c, "met2", m0.left, track_pl[0], m3.right, track_pl[1])
+
+    # cascode sources up to the tracks
+    for m, track in ((mp3, track_pl), (mp4, track_pr)):
+        for s in m.s:
+            rect(c, "met1", s.left, s.top, s.right, track[1])
+            contact(c, s, *track)
+
+    # XL: MN3 drain to MP3 drain and on to the mirror gates
+    column(c, grid((xl.left + xl.right) / 2), xl.bottom, yc2 + 0.4)
+    contact(c, mp3.d[0], yc2, yc2 + 0.4, "met3")
+    rect(c, "met1", mp3.d[0].left, mp3.d[0].top, mp3.d[0].right, mirror.g.top)
+
+    # OUT: MN4 drain to MP4 drain and the pull-up
+    xo = grid((out.left + out.right) / 2)
+    column(c, xo, out.bottom, yc2 + 0.4)
+    p = contact(c, mp4.d[0], yc2, yc2 + 0.4, "met3")
+    q = contact(c, mpu.sd[1], yc2, yc2 + 0.4)
+    rect(c, "met2", p.left, yc2, q.right, yc2 + 0.4)
+    port(c, "OUT", (xo - 0.15, sink_ring.outer.top, xo + 0.15, mirror_ring.outer.bottom), "met3")
+
+    # dummies and pull-up source to the ring bottom
+    for m in (mp3, mp4):
+        for b in m.dummy:
+            rect(c, "met1", b.left, vin.bottom, b.right, b.top)
+    strap(c, mpu.s, vin.bottom, vin.top)
+
+    # VCP gates and pull-up gate to the bus
+    for m in (mp3, mp4):
+        via(c, m.g.left, m.g.bottom, m.g.right, m.g.top)
+    rail(c, mp3.g.left, mp3.g.top - TRACK, "VCP")
+    via(c, mpu.g.left, mpu.g.bottom, mpu.g.right + 0.3, mpu.g.top)
+    rect(c, "met1", mpu.g.right, mpu.g.bottom, mpu.g.right + 0.3, mpu.g.top)
+    rail(c, mpu.g.left, mpu.g.bottom, "EN")
+
+    # --------------------------------------------------------------------------
+    # PMOS bias, above the mirror
+    # --------------------------------------------------------------------------
+    # One diffusion of 2 um x 2 um fingers for the IB mirror: strips IB VIN
+    # TAIL VIN TAIL VIN VBN give MBD, MT (four fingers) and MB1.
+    # The ring shares its n-well with the mirror's, 0.3 um below.
+    yd = grid(mirror_ring.outer.top + 0.3 + 0.46 + 0.505)
+    mip = mos(c, 16.0, yd, "pfet_01v8", w=1, l=0.15, nf=2, gate="bottom")
+    ib = mos(c, mip.diff.right + SPACE, yd, "pfet_01v8", w=2, l=2, nf=6, gate="bottom")
+    mb4 = mos(c, ib.diff.right + SPACE, yd, "pfet_01v8", w=1, l=2, gate="bottom")
+    mb6 = mos(c, mb4.diff.right + SPACE, yd, "pfet_01v8_lvt", w=0.85, l=4, gate="bottom")
+    top = yd + 2
+    prails = {net: (top + 0.45 + i * PITCH, top + 0.45 + i * PITCH + TRACK)
+              for i, net in enumerate(("VCP", "VCN", "VBN", "TAIL", "ENB", "EN"))}
+    pbias_ring = tap_ring(c, mip.box.left - 1.0, yd - 0.505, BUS["EN"] + 0.5, prails["EN"][1] + 0.05,
+                          kind="n", well=True)
+    pbias_top = pbias_ring.m1[1]
+    bridge(c, "nsdm", mirror_ring.outer, pbias_ring.outer)
+    strap(c, [mip.sd[1], ib.sd[1], ib.sd[3], ib.sd[5], mb4.sd[0], mb6.sd[0]], pbias_top.bottom, pbias_top.top)
+
+    # IB: the diode strip, MBO drain and MB4 gate
+    rect(c, "met1", ib.sd[0].left, ib.g.top, ib.sd[0].right, ib.sd[0].bottom)
+    rect(c, "met1", mip.sd[2].left, yd + 0.35, ib.sd[0].right, yd + 0.65)
+    rect(c, "met1", ib.g.right, ib.g.bottom, mb4.g.left, mb4.g.top)
+    port(c, "IB", ib.g)
+
+    # diode of MB6
+    rect(c, "met1", mb6.sd[1].left, mb6.g.top, mb6.sd[1].right, mb6.sd[1].bottom)
+
+    # Each rail starts at its leftmost drain, and the rails rise from right to
+    # left, so no riser crosses a rail of another net.
+    drains = ((mb6.sd[1], "VCP"), (mb4.sd[1], "VCN"), (ib.sd[6], "VBN"), (ib.sd[4], "TAIL"),
+              (ib.sd[2], "TAIL"), (mip.sd[0], "ENB"))
+    for b, net in drains:
+        p = contact(c, b, b.top - 0.32, b.top)
+        rect(c, "met2", p.left, p.bottom, p.right, prails[net][1])
+    for net, b in dict((net, b) for b, net in drains).items():
+        rail(c, b.left, prails[net][0], net)
+
+    # EN: the inverter gate strap, extended to the left for its via
+    g = rect(c, "met1", mip.g.left - 0.8, mip.g.bottom, mip.g.right, mip.g.top)
+    via(c, g.left, g.bottom, g.left + 0.5, g.top)
+    rect(c, "met2", g.left, g.bottom, g.left + 0.5, prails["EN"][1])
+    rail(c, g.left, prails["EN"][0], "EN")
+
+    # --------------------------------------------------------------------------
+    # Bus, rings and ports
+    # --------------------------------------------------------------------------
+    for net, x in BUS.items():
+        low = tail[0] if net == "TAIL" else rails[net][0]
+        column(c, x, low, prails[net][1])
+    port(c, "EN", (BUS["EN"] - 0.15, prails["EN"][1], BUS["EN"] + 0.15, pbias_ring.outer.top), "met3")
+    column(c, BUS["EN"], prails["EN"][1], pbias_ring.outer.top)
+
+    # VSS rings joined, VIN rings joined
+    for ring in (left_ring, right_ring, nbias_ring):
+        b = ring.m1[1]
+        rect(c, "met1", b.left + 0.5, b.bottom, b.left + 1.5, vss.top)
+    b = pbias_ring.m1[0]
+    rect(c, "met1", b.left + 0.5, vin_top.bottom, b.left + 1.5, b.top)
+    for ring in (pair_ring, left_ring, right_ring, nbias_ring, sink_ring, mirror_ring, pbias_ring):
+        corners(c, ring)
+    port(c, "VSS", vss)
+    port(c, "VIN", vin_top)
+    return c
