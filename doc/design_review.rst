@@ -8,14 +8,16 @@ The architecture plan was reviewed before any circuit existed, from the
 specification and the plan alone. The findings are those of the document
 Design Review of the Architecture Plan, section "Failing cases", numbered R1
 to R10 as there. A second review of the plan, again by reading only, raised
-two more cases (S1 and S2). Each case was then run on the schematic, and the
-tables below give the failing case, its severity, the fix or the reason for
-none, and the bench that covers it.
+two more cases (S1 and S2). The first circuit was then reviewed by
+simulation (cases T1 to T9). The tables below give the failing case, its
+severity, the fix or the reason for none, and the bench that covers it.
 
-Figures come from ``signoff run signoff/ldo.toml`` on the schematic with
-estimated wire loads, at the typical, slow_cold and fast_hot corners, and
-from its 30-sample fixed-seed mismatch run. No block is drawn yet, so no
-figure here comes from an extracted layout.
+The figures of sections 2 and 3 come from ``signoff run signoff/ldo.toml`` on
+the first circuit, all schematic with estimated wire loads, at the typical,
+slow_cold and fast_hot corners and over its 30-sample fixed-seed mismatch
+run. Those of section 4 come from the same command on the revision that drew
+the core, at five corners, with ldo_ota, ldo_buffer and ldo_pass extracted.
+The README gives the current figure of every row.
 
 2. Findings of the first review
 -------------------------------

@@ -1,0 +1,212 @@
+Corners and mismatch
+====================
+
+1. Corners
+----------
+
+The regulator is signed off at five corners: the three locked ones
+(typical, slow_cold, fast_hot) and the project's own sf_cold and fs_hot, which
+use the kit's sf and fs process files. Those files skew the lvt PMOS harder
+than ss and ff do (a threshold shift of 0.149 V against 0.09 V), so sf_cold
+bounds the output stage's low end and fs_hot its leakage and high end. Every
+row without corners of its own holds at all five in ``signoff run
+signoff/ldo.toml``, with ldo_ota, ldo_buffer and ldo_pass as extracted
+netlists.
+
+2. Saturation margins
+---------------------
+
+The margins bench reads, in closed loop, the drain-source voltage less the
+saturation voltage of every device in the OTA's output path and of the
+follower's current source, at 50 uA and 0.5 mA and at 1.6 and 1.95 V. It
+reads device parameters by name, so it runs on the schematic only. The
+following table gives the least margin of each device over the twenty points
+of ``make margins`` on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Function
+     - Least margin
+     - Where
+   * - MN1, MN2
+     - folding sinks
+     - 78 mV
+     - sf_cold, 0.5 mA, 1.6 V
+   * - MN3, MN4
+     - NMOS cascodes
+     - 59 mV
+     - sf_cold, 0.5 mA, 1.6 V
+   * - MP1, MP2
+     - PMOS mirror
+     - 56 mV
+     - slow_cold, 50 uA, 1.6 V
+   * - MP3, MP4
+     - PMOS cascodes
+     - 89 mV
+     - fast_hot, 50 uA, 1.95 V
+   * - MCS
+     - follower current source
+     - 120 mV
+     - fast_hot, 50 uA, 1.95 V
+
+Every device keeps the 50 mV that the design asks for. The high end holds hot
+and fast only because the leakage-tracking load in ldo_pass keeps the pass
+gate about 0.2 V below VIN at light load (Design failures, section 10).
+
+3. Mismatch
+-----------
+
+``make mismatch`` runs the reg bench over 30 fixed-seed mismatch samples at
+each corner, with the drawn blocks extracted, and prints the statistics of the
+signed output error at 1.8 V and 0.25 mA together with the worst error of each
+sample over the whole input and load range. The design aims at three sigma
+plus the systematic error (the worst error without mismatch) of at most 2.4 %,
+which leaves room under the 3 % row. The following table gives the results of
+that command on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma
+     - Three sigma
+     - Three sigma plus systematic
+     - Worst sample
+   * - typical
+     - +0.010 %
+     - 0.556 %
+     - 1.668 %
+     - 1.742 %
+     - 1.509 % (sample 23)
+   * - slow_cold
+     - -0.049 %
+     - 0.554 %
+     - 1.663 %
+     - 1.717 %
+     - 1.564 % (sample 23)
+   * - fast_hot
+     - +0.024 %
+     - 0.558 %
+     - 1.675 %
+     - 1.770 %
+     - 1.533 % (sample 1)
+   * - sf_cold
+     - -0.058 %
+     - 0.558 %
+     - 1.673 %
+     - 1.743 %
+     - 1.574 % (sample 23)
+   * - fs_hot
+     - -0.008 %
+     - 0.562 %
+     - 1.685 %
+     - 1.758 %
+     - 1.575 % (sample 23)
+
+Every corner meets the 2.4 % aim. The first circuit had a sigma of 0.82 % at
+typical. The PMOS mirror, which carried half the variance, is now five times
+larger in area, the folding sinks three times, and each matched finger draws
+its own mismatch.
+
+4. Corner crossings
+-------------------
+
+``make crossings`` runs the reg, psrr, loop and step benches at the crossings
+of the specification's ranges that no corner of the configuration covers, one
+corner at a time with ``signoff sim`` on a configuration written under build/
+that includes signoff/ldo.toml. The drawn blocks run extracted. The psrr,
+loop and step benches sweep both rails at every corner and the reg bench
+sweeps the rail itself, so the two ff, 85 C crossings with resistors and
+capacitors high (1.6 and 1.95 V) give the same figures. The following table
+gives the worst value of each row at each crossing, from that command on this
+revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, temperature, rail, R and C
+     - Regulation (%)
+     - PSRR to 100 kHz (dB)
+     - PSRR at 1 MHz (dB)
+     - PSRR 1 to 10 MHz (dB)
+     - Phase margin (deg)
+     - Undershoot (mV)
+   * - ss_cold_high
+     - ss, -20 C, 1.95 V, high
+     - 0.054
+     - 23.62
+     - 12.93
+     - 12.01
+     - 54.84
+     - 106.1
+   * - ff_hot_low
+     - ff, 85 C, 1.6 V, low
+     - 0.095
+     - 25.95
+     - 12.47
+     - 10.76
+     - 58.30
+     - 61.4
+   * - ss_cold_rc_low
+     - ss, -20 C, 1.6 V, low
+     - 0.068
+     - 27.79
+     - 13.38
+     - 11.63
+     - 55.35
+     - 79.2
+   * - ff_hot_rc_high_low
+     - ff, 85 C, 1.6 V, high
+     - 0.102
+     - 21.98
+     - 12.30
+     - 11.24
+     - 57.24
+     - 88.8
+   * - ff_hot_rc_high_high
+     - ff, 85 C, 1.95 V, high
+     - 0.102
+     - 21.98
+     - 12.30
+     - 11.24
+     - 57.24
+     - 88.8
+   * - tt_cold
+     - tt, -20 C, 1.8 V, typical
+     - 0.043
+     - 25.35
+     - 12.98
+     - 12.11
+     - 55.77
+     - 96.2
+   * - tt_hot
+     - tt, 85 C, 1.8 V, typical
+     - 0.109
+     - 24.29
+     - 12.39
+     - 11.64
+     - 59.25
+     - 101.4
+
+Every row holds at every crossing. The stretch row psrr_1m_stretch (18 dB)
+is missed at each of them, as at the five corners.
+
+5. Design margins and the drawn core
+------------------------------------
+
+Before the core was drawn, the schematic was held to an undershoot of at most
+135 mV, a PSRR at 1 MHz of at least 11 dB and a phase margin of at least
+55 degrees at every corner and crossing, so that the drawn core's capacitance
+on the OTA output could be afforded. On the schematic the least phase margin
+was 56.0 degrees (sf_cold, 0.5 mA, 1.95 V, ``signoff sim --schematic``). With
+the three blocks extracted the undershoot (107.1 mV at worst) and the PSRR at
+1 MHz (11.98 dB at worst) keep those margins, but the phase margin reads
+53.95 degrees at sf_cold and 54.84 degrees at the ss_cold_high crossing, 1 to
+2 degrees under the 55-degree aim and 4 degrees or more above the 50-degree
+row. The drawn core costs about 2 degrees there, from the wiring of the pass
+array's switched supply (133 fF) and its gate rather than from OUT, whose
+wiring extracts at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer.
