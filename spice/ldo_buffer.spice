@@ -12,9 +12,9 @@ XMD  IB  IB  VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58
 XMOF IB  EN  VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower current source
-* 14 times the diode, about 14 uA, in fingers of the diode's own size. W/L
-* of 4 keeps its Vds,sat near 0.12 V
-* at fast_hot, so GATE can rise to VIN - 0.18 V with 50 mV to spare.
+* 14 times the diode, about 14 uA, in fingers of the diode's own size. Its
+* W/L of 56 keeps its Vds,sat near 0.12 V at fast_hot, so GATE can rise to
+* VIN - 0.18 V with 50 mV to spare.
 XMCS GATE IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 m=28 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source follower
