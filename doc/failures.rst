@@ -149,7 +149,7 @@ Cause
 
 Fix
    The follower went back to L 0.35 um with three fingers (Vsg 0.54 V at
-   slow_cold and 0.59 V at sf_cold, margins bench). The drain ripple that
+   slow_cold and 0.59 V at sf_cold, margins bench on the schematic). The drain ripple that
    made L 0.35 um a problem before (section 2) now costs 1 to 3 dB of PSRR,
    which the corner runs absorb.
 
@@ -172,8 +172,9 @@ Fix
    array's size sense its leakage, and an NMOS mirror draws about ten times
    the array's own off current from VOUT. The pass then carries at least
    0.2 mA hot and fast and its gate stays 0.2 V below VIN, while at typical
-   the load is under 1 uA. The ground current rises to 305 uA at fast_hot
-   and 561 uA at fs_hot (iq bench, schematic), where no row applies.
+   the load is under 1 uA. The ground current at 0.5 mA rises to 305 uA at
+   fast_hot and 560 uA at fs_hot (iq bench with signoff sim, extracted core),
+   where no row applies.
 
 11. No room at the top of the OTA with an lvt mirror
 ----------------------------------------------------
