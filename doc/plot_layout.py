@@ -37,11 +37,7 @@ def main():
         x += box.width() + GAP_UM
 
     view = lay.LayoutView()
-    index = view.load_layout_from(sheet) if hasattr(view, "load_layout_from") else None
-    if index is None:
-        path = root / "build" / "gds" / "drawn_core.gds"
-        sheet.write(str(path))
-        view.load_layout(str(path))
+    view.show_layout(sheet, False)
     view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
