@@ -11,9 +11,9 @@ SEQ_SOURCES := rtl/ldo_seq.sv rtl/ldo_seq_cosim.sv
 CONFIGS     := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim gds wake signoff test margins mismatch crossings clean
+.PHONY: all cosim gds model wake signoff test margins mismatch crossings spectra curves flow clean
 
-all: cosim gds
+all: cosim gds model
 
 # ----------------------------------------------------------------------------
 # Sequencer for ngspice d_cosim
@@ -29,6 +29,17 @@ $(COSIM_DIR)/ldo_seq.vvp: $(SEQ_SOURCES)
 # ----------------------------------------------------------------------------
 gds:
 	$(PYTHON) layout/draw.py ldo_ota ldo_buffer ldo_pass
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+MODEL_OSDI := build/model/ldo_model.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): va/ldo_model.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Whole-circuit wake-up at the typical corner
@@ -84,6 +95,36 @@ crossings:
 	    grep -v '^Not a sign-off' build/crossings.$$corner.$$bench.log; \
 	  done; \
 	done
+
+# Datasheet curves from benches/curves.toml, plotted by doc/plot_curves.py
+CURVE_RUNS := psrr_curve:typical psrr_curve:slow_cold psrr_curve:fast_hot \
+              loop_curve:typical \
+              step_curve:typical step_curve:slow_cold step_curve:fast_hot \
+              wake_curve:typical pd_curve:fast_hot
+
+curves: cosim
+	@mkdir -p build/curves
+	@{ echo 'include = "signoff/ldo.toml"'; echo; cat benches/curves.toml; } > build/curves.toml
+	@for run in $(CURVE_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run##*:}; \
+	  $(SIGNOFF) sim build/curves.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/curves/$${bench}_$$corner > build/curves/$${bench}_$$corner.log \
+	    || { cat build/curves/$${bench}_$$corner.log; exit 1; }; \
+	  grep -v '^Not a sign-off' build/curves/$${bench}_$$corner.log; \
+	done
+	$(PYTHON) doc/plot_curves.py
+
+# Long ripple spectra on the fitted model. A failed fit is recorded by the
+# spectra script, which then exits non-zero.
+spectra: model
+	@mkdir -p build/spectra
+	-$(SIGNOFF) sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot \
+	  --at iload=50u,500u --samples 0 -j 2 --out build/spectra/fit > build/spectra/fit.log
+	$(PYTHON) benches/model/spectra.py build/spectra/fit doc --command "make spectra"
+
+# Sequencer through the stock flow, with slack at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 # ----------------------------------------------------------------------------
 # Housekeeping

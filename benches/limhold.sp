@@ -23,7 +23,7 @@ Rl2   0 ilim2 1k
 *------------------------------------------------------------------------------
 * regulator and load
 *------------------------------------------------------------------------------
-Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 ldo_core
+Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Rload vout 0 2.4k
 

@@ -20,7 +20,7 @@ Rl2   en   ilim2   1k
 *------------------------------------------------------------------------------
 * regulator and load
 *------------------------------------------------------------------------------
-Xdut vin 0 y x ref en_bias en_amp ilim0 ilim1 ilim2 ldo_core
+Xdut vin 0 y x ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 XCL  y 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Iload y 0 {iload}
 

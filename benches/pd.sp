@@ -19,7 +19,7 @@ Rl2   en   ilim2   1k
 *------------------------------------------------------------------------------
 * regulator with the output held at 0 V
 *------------------------------------------------------------------------------
-Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 ldo_core
+Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 Vout vout 0 0
 
 .control

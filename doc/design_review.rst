@@ -15,8 +15,9 @@ severity, the fix or the reason for none, and the bench that covers it.
 The figures of sections 2 and 3 come from ``signoff run signoff/ldo.toml`` on
 the first circuit, all schematic with estimated wire loads, at the typical,
 slow_cold and fast_hot corners and over its 30-sample fixed-seed mismatch
-run. Those of section 4 come from the same command on the revision that drew
-the core, at five corners, with ldo_ota, ldo_buffer and ldo_pass extracted.
+run. Those of section 4 come from the same command on the revision that added
+the power-good and the release clamp, at five corners, with ldo_ota,
+ldo_buffer and ldo_pass extracted.
 The README gives the current figure of every row.
 
 2. Findings of the first review
@@ -157,9 +158,9 @@ simulations showed.
 The first circuit was reviewed by simulation outside the three locked
 corners, in the document Design Review of the Architecture Plan, section
 "Review of the First Circuit". The following table lists its nine cases. Its
-figures come from ``signoff run signoff/ldo.toml`` on the revision that drew
-the core, with ldo_ota, ldo_buffer and ldo_pass as extracted netlists, unless
-a run is named.
+figures come from ``signoff run signoff/ldo.toml`` on the revision that added
+the power-good and the release clamp, with ldo_ota, ldo_buffer and ldo_pass as
+extracted netlists, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +191,8 @@ a run is named.
      - Leakage-tracking minimum load in ldo_pass, regular-threshold OTA
        mirror with lvt cascodes, VCP re-set (Design failures, sections 10 and
        11). fs_hot is a corner of the configuration.
-     - Every row holds at fs_hot: regulation 0.09 %, psrr_to_100k at
-       50 uA 29 dB or more, undershoot 45 to 53 mV. The reg bench at 50 uA
+     - Every row holds at fs_hot: regulation 0.199 %, psrr_to_100k at
+       50 uA 29 dB or more, undershoot 47 to 55 mV. The reg bench at 50 uA
        is part of the regulation row.
    * - T3
      - The swing bench read the gate where the OTA had no gain left, or
@@ -202,17 +203,28 @@ a run is named.
        design was then brought within the row.
      - gate_headroom 0.809 V at slow_cold, 1.6 V (OTA low end 0.31 V).
    * - T4
-     - Power-on reset released early on a 200 us rail ramp.
+     - Power-on reset released early on a 200 us rail ramp, READY with the
+       output 28 % low.
      - fails ready settled
-     - Not done yet. It belongs to the next piece of work, the power-on
-       reset's level condition, and por_level stays open in the pending list.
-     - none yet
+     - A power-good comparator (ldo_pgood) on FB against VREF, tripping
+       1.4 to 1.8 % below VREF with 7 to 8 mV of hysteresis. The sequencer
+       waits in SETTLE until PGOOD has passed two flops (Design failures,
+       sections 15 to 17). The reset itself stays a delay on VIN.
+     - porwake bench with 5 us, 50 us, 200 us and 1 ms ramps at every
+       corner: error at READY at most 1.213 % (fast_hot, 1 ms), held by
+       por_ready_settled. pgood_threshold and pgood_threshold_mismatch hold
+       the trip. ``signoff run signoff/ldo.toml`` on the revision that added
+       the power-good.
    * - T5
      - Overload release lifts the output to 1.33 to 1.58 V.
      - risks the load's supply
-     - Not done yet. It belongs to the next piece of work with the overload
-       bench.
-     - none yet
+     - Threshold unit cut from 0.8 to 0.47 uA, so the top limit is 1.07 to
+       1.62 mA. A release clamp in ldo_ilim pulls the OTA output up when
+       VOUT rises faster than about 1 V/us (Design failures, section 18).
+     - overload bench, 100 ohm for 20 us at code 7, then released, at 50 uA
+       and 0.5 mA: peak at most 1.224 V (fs_hot, 50 uA), held by the
+       project's overload_release row. limit_phase_margin 57.19 degrees and
+       limit_ringing 0.057 mV still met, same run.
    * - T6
      - At no load the output floated to 1.70 V at fast_hot, 1.95 V.
      - outside the specified range
@@ -234,11 +246,11 @@ a run is named.
      - risks undershoot, psrr_1m and phase margin
      - OUT kept short in the drawn OTA and follower.
      - OUT wiring extracted at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer.
-       Every row runs on the extracted blocks: undershoot 107.1 mV,
-       psrr_1m 11.98 dB, phase margin 53.95 degrees at worst.
+       Every row runs on the extracted blocks: undershoot 108.96 mV,
+       psrr_1m 11.88 dB, phase margin 53.21 degrees at worst.
    * - T9
      - PSRR at 1 MHz is the loop's return difference, so the 18 dB
        stretch row is out of reach of better gate tracking alone.
      - misses the stretch row
      - None in this round.
-     - psrr_1m_stretch 11.98 dB at fs_hot, 500 uA, 1.6 V, listed as open.
+     - psrr_1m_stretch 11.88 dB at fs_hot, 500 uA, 1.6 V, listed as open.

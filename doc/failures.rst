@@ -241,3 +241,83 @@ Fix
    with the pass array as its load at 0.5 mA, held at 80 MHz or more (8 times
    the highest crossover of 10 MHz). It reads 83 to 121 MHz over the three
    corners on the extracted netlist.
+
+15. READY raised on a slow rail with the output 28 % low
+---------------------------------------------------------
+
+With EN tied to VIN and the rail ramped in 200 us at slow_cold, the power-on
+reset released at 1.24 V of rail and READY rose at 1.35 V of rail with the
+output 28 % below its final value (first circuit, porwake bench).
+
+Cause
+   The power-on reset is a delay on VIN. A rail slower than the delay lets the
+   sequence run out while the regulator is still in dropout, and nothing held
+   READY back.
+
+Fix
+   A power-good comparator (ldo_pgood) compares FB with VREF, and the
+   sequencer leaves SETTLE for DONE only once PGOOD, through two flops, is
+   high. With 200 us and 1 ms ramps at slow_cold the porwake bench then gave
+   0.36 % and 1.08 % of error at READY, with READY at 1.43 V and 1.40 V of
+   rail (signoff sim, extracted core).
+
+16. Power-good comparator starved at fs_hot
+-------------------------------------------
+
+The first power-good comparator never asserted at fs_hot (pgood bench).
+
+Cause
+   Its NMOS mirror load was 1 um by 8 um, and at the slow NMOS of fs and
+   85 C it needed 0.79 V of gate, while the fast lvt pair left TAIL at only
+   0.82 V. The pair had 25 mV across it.
+
+Fix
+   The mirror is 4 um by 4 um in weak inversion, and the common-source stage
+   after it is sized at twice the mirror's W/L for twice its current, so that
+   it trips with X at the mirror's own gate voltage.
+
+17. Power-good trip spread by lvt mismatch
+------------------------------------------
+
+With the pair at four 4 um by 1 um fingers a side, the trip had a sigma of
+0.60 % of VREF over 30 samples at typical (pgood bench), against a nominal
+trip of 1.3 %. About one part in twenty would have held READY low for good.
+
+Cause
+   The lvt PMOS matches poorly for its area, and the pair's mismatch, not the
+   mirror's, set the spread. Making the mirror four times larger moved the
+   sigma from 0.41 % to 0.40 %. A regular-threshold pair matched better
+   (0.28 %) but left the tail device in triode at slow_cold, 1.6 V.
+
+Fix
+   The pair is four fingers of 8 um by 2 um on FB against 9.3 um by 2 um on
+   VREF, in lvt. The sigma is 0.29 % and the trip 1.42 to 1.80 % over the five
+   corners. The pair adds gate capacitance at FB, which moved the phase margin
+   at sf_cold, 500 uA, 1.95 V from 53.97 to 53.33 degrees (loop bench).
+
+18. Output overshoot after an overload is released
+--------------------------------------------------
+
+A 100 ohm load for 20 us at the top limit code, then released, lifted the
+output to 1.40 V at slow_cold and 1.77 V at fast_hot (overload bench).
+
+Cause
+   During the overload the limit current, then 1.7 to 2.5 mA, holds the
+   output near 0.2 V. On release that current charges the 50 pF at 30 to
+   40 V/us, so the output passes 1.2 V within about 50 ns. The OTA can move
+   its output only by its tail current into Rz and Cc, so the pass gate
+   follows some hundreds of nanoseconds later, and the output rises until
+   the pass runs out of drain voltage near VIN.
+
+Attempts
+   1. The threshold unit was cut from 0.8 to 0.55 and then to 0.47 uA, which
+      brought the top limit to 1.50 to 1.55 mA at fast_hot and 1.07 mA at
+      sf_cold. The peak fell to 1.29 V at 500 uA, but stayed at 1.46 to
+      1.53 V with a 50 uA load, where the pass must turn almost off.
+   2. A release clamp was added in ldo_ilim. A 0.2 pF capacitor couples
+      VOUT onto a diode node, and once the output rises faster than about
+      2 V/us its detector outruns a keeper and pulls the OTA output up
+      through a PMOS. The output then comes back at a limited slew, so the
+      OTA is near its regulating level when the output arrives. The peak is
+      1.224 V at most over the five corners and both loads (overload bench,
+      signoff sim).

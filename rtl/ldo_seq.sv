@@ -12,6 +12,7 @@ module ldo_seq #(
   input  logic       clk,
   input  logic       en,
   input  logic       por_n,
+  input  logic       pgood,
   output logic       en_bias,
   output logic       en_amp,
   output logic [2:0] ilim,
@@ -65,6 +66,20 @@ module ldo_seq #(
   assign en_bias = armed;
 
   // --------------------------------------------------------------------------
+  // Power-good synchroniser
+  // --------------------------------------------------------------------------
+  // The comparator on FB is asynchronous to the clock and may chatter while
+  // the output crosses its threshold, so it passes two flops before use.
+  logic [1:0] good_sync;
+  logic       good;
+
+  always_ff @(posedge clk or negedge armed)
+    if (!armed) good_sync <= 2'b00;
+    else        good_sync <= {good_sync[0], pgood};
+
+  assign good = good_sync[1];
+
+  // --------------------------------------------------------------------------
   // Next state
   // --------------------------------------------------------------------------
   // Counts compare with >= so that a corrupted count still runs out. Unused
@@ -100,11 +115,16 @@ module ldo_seq #(
         end
       end
 
+      // A slow rail can leave the output in dropout when the count runs
+      // out, so READY also waits for the power-good. The count holds there.
       SETTLE: begin
         ilim_next = ILIM_TOP;
         if (count >= COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin
-          state_next = DONE;
-          count_next = '0;
+          count_next = count;
+          if (good) begin
+            state_next = DONE;
+            count_next = '0;
+          end
         end
       end
 

@@ -6,7 +6,7 @@
 // d_cosim takes the first node of a vector as its most significant bit, and
 // one vector each way keeps the node order independent of port order.
 module ldo_seq_cosim (
-  input  logic [2:0] inputs,   // clk, en, por_n
+  input  logic [3:0] inputs,   // clk, en, por_n, pgood
   output logic [5:0] outputs   // en_bias, en_amp, ilim0, ilim1, ilim2, ready
 );
 
@@ -16,9 +16,10 @@ module ldo_seq_cosim (
   logic       ready;
 
   ldo_seq sequencer (
-    .clk     (inputs[2]),
-    .en      (inputs[1]),
-    .por_n   (inputs[0]),
+    .clk     (inputs[3]),
+    .en      (inputs[2]),
+    .por_n   (inputs[1]),
+    .pgood   (inputs[0]),
     .en_bias (en_bias),
     .en_amp  (en_amp),
     .ilim    (ilim),

@@ -1,10 +1,10 @@
 *------------------------------------------------------------------------------
 * ldo_core.spice : capless regulator core, all analog blocks wired
 *------------------------------------------------------------------------------
-.subckt ldo_core VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2
+.subckt ldo_core VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 PGOOD
 
 * bias
-Xbias VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM ldo_bias
+Xbias VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM IB_PG ldo_bias
 
 * error amplifier and compensation
 Xota  VIN VSS VREF FB OUT IB_OTA EN_AMP ldo_ota
@@ -21,6 +21,9 @@ Xdiv  VSENSE FB VSS EN_BIAS ldo_divider
 * current limit
 Xilim VIN VSS SENSE VOUT OUT ILIM0 ILIM1 ILIM2 IB_LIM EN_AMP ldo_ilim
 
+* power-good for READY
+Xpg   VIN VSS VREF FB IB_PG EN_BIAS PGOOD ldo_pgood
+
 * estimated wire loads
 Cw_out    OUT    VIN 15f
 Cw_gate   GATE   VSS 30f
@@ -29,4 +32,5 @@ Cw_sense  SENSE  VSS 10f
 Cw_ib_ota IB_OTA VSS 20f
 Cw_ib_buf IB_BUF VSS 20f
 Cw_ib_lim IB_LIM VSS 20f
+Cw_ib_pg  IB_PG  VSS 20f
 .ends ldo_core

@@ -62,14 +62,16 @@ XMRD   NREP  NREP  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.
 XMRO   INT   NREP  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* Threshold, (code + 1) x 0.8 uA
+* Threshold, (code + 1) x 0.47 uA
 * ----------------------------------------------------------------------------
-XMT0   INT   PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT1   T1    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The top code limits at 1.07 mA (sf_cold) to 1.55 mA (fast_hot), about three
+* times the largest load, so an overload's release has little charge to undo.
+XMT0   INT   PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=2.35 l=2 ad=0.68 as=0.68 pd=5.28 ps=5.28
+XMT1   T1    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=2.35 l=2 ad=0.68 as=0.68 pd=5.28 ps=5.28
 XMS1   INT   ILIMB0 T1   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2   T2    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2   T2    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=4.7 l=2 ad=1.36 as=1.36 pd=9.98 ps=9.98
 XMS2   INT   ILIMB1 T2   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT3   T3    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMT3   T3    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=9.4 l=2 ad=2.73 as=2.73 pd=19.58 ps=19.58
 XMS3   INT   ILIMB2 T3   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
@@ -94,6 +96,22 @@ XRK    KC    KR    VIN  sky130_fd_pr__res_high_po_0p35 l=2
 XMKS   CLAMP INT   KR    VIN  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
+* Release clamp
+* ----------------------------------------------------------------------------
+* After an overload the limit current charges the 50 pF load at tens of
+* V/us, far faster than the OTA can move CLAMP. VOUT's rise is coupled onto
+* the diode node RN, and once it passes about 1 V/us the detector outruns
+* its keeper and XMRU pulls the OTA output up, so the output comes back at
+* a limited slew. It is idle in regulation, where the keeper holds RP at VIN.
+XMRB   RN    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRK   RP    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMRD   RN    RN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS   RP    RN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCR    VOUT  RN   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMRU   CLAMP RP    VIN   VIN  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRE   RP    EN    VIN   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 Cw_pbias  PBIAS VSS 5f
@@ -104,5 +122,7 @@ Cw_int    INT   VSS 3f
 Cw_kc     KC    VSS 2f
 Cw_kr     KR    VSS 2f
 Cw_enb    ENB   VSS 1f
+Cw_rn     RN    VSS 2f
+Cw_rp     RP    VSS 2f
 
 .ends ldo_ilim

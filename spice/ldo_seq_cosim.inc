@@ -7,18 +7,19 @@
 * {vdd}, and it keeps the pin order of the hardened macro. The bridges keep
 * the XSPICE default delay of 1 ns.
 
-.subckt ldo_seq_cosim VIN VSS CLK EN POR_N EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 READY
+.subckt ldo_seq_cosim VIN VSS CLK EN POR_N PGOOD EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 READY
 
 * ----------------------------------------------------------------------------
 * Input bridges
 * ----------------------------------------------------------------------------
-Ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(POR_N VSS)] [clk_d en_d por_d] seq_sense
+Ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(POR_N VSS) %vd(PGOOD VSS)]
++ [clk_d en_d por_d good_d] seq_sense
 .model seq_sense adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
-Alogic [clk_d en_d por_d] [bias_d amp_d ilim0_d ilim1_d ilim2_d ready_d] seq_logic
+Alogic [clk_d en_d por_d good_d] [bias_d amp_d ilim0_d ilim1_d ilim2_d ready_d] seq_logic
 .model seq_logic d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/cosim/ldo_seq.vvp"]
 

@@ -38,3 +38,35 @@ def read_wrdata(path):
         raise WrdataError(f"{path}: columns are not real and imaginary pairs")
     vectors = {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(names)}
     return table[:, 0], vectors
+
+
+def read_wrdata_real(path):
+    """Return (scale, {name: real array}) from a transient or other real table, one column a vector."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WrdataError(f"{path}: {error.strerror}") from error
+
+    # a complex table repeats each name over its two columns
+    if len(header) < 2:
+        raise WrdataError(f"{path}: header {header!r} is not a scale and vectors")
+    if len(set(header)) != len(header):
+        raise WrdataError(f"{path}: header {header!r} repeats a name, so the table is not real")
+    if not rows:
+        raise WrdataError(f"{path}: no data rows")
+
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise WrdataError(f"{path}: unparsed row ({error})") from error
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise WrdataError(f"{path}: rows do not match the header's {len(header)} columns")
+    if not np.all(np.isfinite(table)):
+        raise WrdataError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise WrdataError(f"{path}: the scale {header[0]} does not rise")
+
+    vectors = {name: table[:, 1 + k] for k, name in enumerate(header[1:])}
+    return table[:, 0], vectors

@@ -1,0 +1,40 @@
+* blocks.sp : block admittances in place, the loop closed at DC only
+.include "@HEADER@"
+.include "@NETLIST@"
+.include "@CORE@"
+
+@FRAME@
+
+*------------------------------------------------------------------------------
+* ports
+*------------------------------------------------------------------------------
+* Each port node is joined to its neighbour through Lj, so the whole loop
+* holds its operating point, and is forced in AC through Cp from its own Vp.
+* With every Vp but one at zero, the currents in the Vp are one column of the
+* blocks' short-circuit admittances.
+@PORTS@
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* operating point at the load
+op
+@OPERATING_POINT@
+
+* one column a run
+alter @RAIL@ acmag=0
+@COLUMNS@
+
+* pass law: the load swept with the loop closed
+dc @LOAD@ @SWEEP@
+wrdata sweep.dat @SWEEP_VECTORS@
+
+* dropout: a reference the output can't reach
+alter @LOAD@ dc=@ILOAD@
+alter @REFERENCE@ dc=@DROPOUT_VREF@
+op
+@DROPOUT@
+.endc
+.end

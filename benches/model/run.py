@@ -1,0 +1,310 @@
+#------------------------------------------------------------------------------
+# run.py : model fit from the blocks, and its agreement on PSRR
+#------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "python"))
+
+import numpy as np  # noqa: E402
+
+from ldomeas.loop import LoopError, gain_db_at, margins, tian_loop_gain  # noqa: E402
+from ldomeas.model import (PORTS, ModelError, bench_frame, core_cells, error_db, fit_model,  # noqa: E402
+                           model_card, read_table, read_values, split_core, subckt)
+from ldomeas.wrdata import WrdataError, read_wrdata  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CORE = ROOT / "spice" / "ldo_core.spice"
+PSRR_BENCH = ROOT / "benches" / "psrr.sp"
+LOOP_BENCH = ROOT / "benches" / "loop.sp"
+SOURCE = ROOT / "va" / "ldo_model.va"
+
+# block pins moved onto nets of their own, so each block is measured alone
+SPLITS = {("ldo_ota", "OUT"): "OUT_OTA", ("ldo_buffer", "GATE"): "GATE_BUF", ("ldo_pass", "VOUT"): "VOUT_PASS",
+          ("ldo_pass", "VSS"): "VSS_PASS"}
+
+# Each port is forced from its own source. Joins pair a port with the node it
+# is tied to at DC: the bench's own node for a pin of the core, or the other
+# half of a split net.
+JOINS = {
+    "vin": ("VIN", None), "vsense": ("VSENSE", None), "vout": ("VOUT", None),
+    "vout_pass": ("VOUT_PASS", "vout"), "out_ota": ("OUT_OTA", "out"), "out": ("OUT", None),
+    "gate_buf": ("GATE_BUF", "gate"), "gate": ("GATE", None),
+}
+
+SIMULATOR_FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|is not available|"
+    r"unable to open|warning from checkvalid|singular matrix|transient op|can't find model|unknown subckt|"
+    r"too (few|many) parameters",
+    re.IGNORECASE | re.MULTILINE)
+
+
+DROPOUT = ("vin", "vout", "i_pass", "i_sink")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# running the simulator and the compiler
+#------------------------------------------------------------------------------
+def run(command, log, folder):
+    try:
+        done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                              text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{command[0]}: {error}") from error
+    (folder / log).write_text(done.stdout)
+    if done.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {done.returncode}; see {folder / log}")
+    return done.stdout
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    log = run(["ngspice", "-b", f"{name}.sp"], f"{name}.log", folder)
+    if match := SIMULATOR_FAILURE.search(log):
+        line = log[log.rfind("\n", 0, match.start()) + 1:log.find("\n", match.end())]
+        raise BenchError(f"ngspice, {name}: {line.strip()}; see {folder / name}.log")
+    return log
+
+
+def compile_model(folder):
+    target = folder / "ldo_model.osdi"
+    target.unlink(missing_ok=True)
+    run(["openvaf", str(SOURCE), "-o", str(target)], "openvaf.log", folder)
+    if not target.exists():
+        raise BenchError("openvaf wrote no ldo_model.osdi")
+    return target
+
+
+#------------------------------------------------------------------------------
+# decks
+#------------------------------------------------------------------------------
+def fill(template, values):
+    text = (HERE / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    if left := re.findall(r"@[A-Z_]+@", text):
+        raise BenchError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def frame(bench, defined):
+    """The bench's circuit and its core instance as (index, name, {port: node})."""
+    lines, (index, (name, nodes, _)) = bench_frame(bench.read_text(), defined)
+    ports = subckt(CORE.read_text(), "ldo_core")[0]
+    if len(ports) != len(nodes):
+        raise BenchError(f"{bench.name} connects {len(nodes)} nodes to ldo_core's {len(ports)} ports")
+    return lines, index, name, dict(zip(ports, nodes))
+
+
+def element(lines, name):
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == name.lower():
+            return words
+    raise BenchError(f"the frame has no element {name}")
+
+
+def model_instance(pins):
+    return "Ndut " + " ".join(pins[port] for port in ("VIN", "VSS", "VOUT", "VSENSE", "VREF")) + " ldo_fit"
+
+
+def blocks_deck(paths, defined, iload, vdd):
+    cells = Path(paths["netlist"]).read_text()
+    core, _ = split_core(CORE.read_text(), cells, SPLITS)
+    (paths["folder"] / "core_probe.spice").write_text(core)
+    lines, index, name, pins = frame(PSRR_BENCH, defined)
+    # sources that the deck alters
+    for source in ("Vrail", "Vref", "Iload"):
+        element(lines, source)
+
+    # core instance on port nodes
+    probe = subckt(core, "ldo_core_probe")[0]
+    nodes = [f"p_{port.lower()}" if port.lower() in JOINS else pins[port] for port in probe if port in pins]
+    nodes += [f"p_{port.lower()}" for port in probe if port not in pins]
+    lines[index] = f"{name} {' '.join(nodes)} ldo_core_probe"
+
+    ports = []
+    for port, (pin, partner) in JOINS.items():
+        if pin in pins:
+            node = pins[pin]
+            ends = (node, f"p_{port}") if port in ("vin", "vsense") else (f"p_{port}", node)
+        else:
+            ends = (f"p_{port}", f"p_{partner}") if partner else None
+        if ends:
+            ports.append(f"Lj_{port:<10} {ends[0]:<12} {ends[1]:<12} 1e9")
+        ports.append(f"Cp_{port:<10} p_{port:<10} s_{port:<10} 1")
+        ports.append(f"Vp_{port:<10} s_{port:<10} 0 dc 0 ac 0")
+
+    # The pass block's own ground carries its leakage-tracking sink.
+    ports.append(f"Vm_vss_pass  p_vss_pass   {pins['VSS']:<12} dc 0")
+
+    fb = f"v({name.lower()}.fb)"
+    probes = {"vin": "v(p_vin)", "vout": "v(p_vout)", "vsense": "v(p_vsense)", "fb": fb,
+              "ref": f"v({pins['VREF']})", "amp": "v(p_out)", "gate": "v(p_gate)",
+              "i_pass": "i(lj_vout_pass)", "i_sink": "i(vm_vss_pass)", "i_vout": "i(lj_vout)", "i_vin": "i(lj_vin)"}
+    operating = [f"let op_{key} = {vector}" for key, vector in probes.items()]
+    operating.append("print " + " ".join(f"op_{key}" for key in probes))
+
+    columns = []
+    for port in JOINS:
+        columns += [f"alter vp_{other} acmag={int(other == port)}" for other in JOINS]
+        columns += ["ac dec 10 1k 100meg",
+                    f"wrdata col_{port}.dat " + " ".join(f"i(vp_{other})" for other in JOINS) + f" i(vm_vss_pass) {fb}"]
+
+    dropout = [f"let dropout_{key} = {probes[key]}" for key in DROPOUT]
+    dropout.append("print " + " ".join(f"dropout_{key}" for key in DROPOUT))
+
+    deck = fill("blocks.sp", {
+        "HEADER": paths["header"], "NETLIST": paths["netlist"], "CORE": str(paths["folder"] / "core_probe.spice"),
+        "FRAME": "\n".join(lines), "PORTS": "\n".join(ports), "OPERATING_POINT": "\n".join(operating),
+        "RAIL": "vrail", "COLUMNS": "\n".join(columns), "LOAD": "iload", "SWEEP": "25u 1m 50u",
+        "SWEEP_VECTORS": "v(p_vin) v(p_gate) v(p_vout) i(lj_vout_pass) i(vm_vss_pass)", "ILOAD": iload,
+        "REFERENCE": "vref", "DROPOUT_VREF": f"{vdd / 2 + 0.1:.4g}", "DROPOUT": "\n".join(dropout),
+    })
+    return deck, list(probes)
+
+
+def psrr_deck(paths, defined, model):
+    lines, index, _, pins = frame(PSRR_BENCH, defined)
+    includes = [f'.include "{paths["header"]}"']
+    if model:
+        lines[index] = model_instance(pins)
+        includes.append(f'.include "{paths["card"]}"')
+    else:
+        includes += [f'.include "{paths["netlist"]}"', f'.include "{CORE}"']
+    deck = fill("psrr.sp", {"INCLUDES": "\n".join(includes), "FRAME": "\n".join(lines),
+                            "LOAD_MODEL": f"pre_osdi {paths['osdi']}" if model else "",
+                            "VIN": pins["VIN"], "VOUT": pins["VOUT"]})
+    return deck
+
+
+def loop_deck(paths, defined, model):
+    lines, index, _, pins = frame(LOOP_BENCH, defined)
+    vi, ii = element(lines, "Vi"), element(lines, "Ii")
+    includes = [f'.include "{paths["header"]}"']
+    if model:
+        lines[index] = model_instance(pins)
+        includes.append(f'.include "{paths["card"]}"')
+    else:
+        includes += [f'.include "{paths["netlist"]}"', f'.include "{CORE}"']
+    return fill("loop.sp", {"INCLUDES": "\n".join(includes), "FRAME": "\n".join(lines),
+                            "LOAD_MODEL": f"pre_osdi {paths['osdi']}" if model else "",
+                            "X": vi[1], "Y": vi[2], "VI": vi[0].lower(), "II": ii[0].lower()})
+
+
+#------------------------------------------------------------------------------
+# results
+#------------------------------------------------------------------------------
+def read_blocks(folder, log, probes):
+    values = read_values(log, [f"op_{key}" for key in probes] + [f"dropout_{key}" for key in DROPOUT])
+    op = {key: values[f"op_{key}"] for key in probes}
+    dropout = {key: values[f"dropout_{key}"] for key in ("vin", "vout")}
+    dropout["current"] = values["dropout_i_pass"] + values["dropout_i_sink"]
+
+    y, fb, freq = {}, {}, None
+    for column in PORTS:
+        scale, vectors = read_wrdata(folder / f"col_{column}.dat")
+        if freq is not None and (scale.shape != freq.shape or not np.allclose(scale, freq)):
+            raise ModelError(f"col_{column}.dat has other frequencies")
+        freq = scale
+        for row in PORTS:
+            y[row, column] = -vectors[f"i(vp_{row})"]
+        y["sink", column] = vectors["i(vm_vss_pass)"]
+        fb[column] = next(value for name, value in vectors.items() if name.endswith(".fb)"))
+
+    _, sweep = read_table(folder / "sweep.dat")
+    sweep = {"vsg": sweep["v(p_vin)"] - sweep["v(p_gate)"], "vsd": sweep["v(p_vin)"] - sweep["v(p_vout)"],
+             "current": sweep["i(lj_vout_pass)"] + sweep["i(vm_vss_pass)"]}
+    return freq, y, fb, op, sweep, dropout
+
+
+def read_psrr(folder, vin, vout):
+    freq, vectors = read_wrdata(folder / "psrr.dat")
+    ratio = vectors[f"v({vin})"] / vectors[f"v({vout})"]
+    return {at: gain_db_at(freq, ratio, at) for at in (1e4, 1e5, 1e6)}
+
+
+def read_loop(folder, x, y, vi):
+    freq, voltage = read_wrdata(folder / "loop_tv.dat")
+    _, current = read_wrdata(folder / "loop_ti.dat")
+    return margins(freq, tian_loop_gain(voltage[f"v({x})"], voltage[f"v({y})"], current[f"i({vi})"]))
+
+
+#------------------------------------------------------------------------------
+# bench
+#------------------------------------------------------------------------------
+def settings():
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "TEMP", "ILOAD", "CORNER")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"not run by signoff: SIGNOFF_{missing[0]} is not set")
+    found = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    header = Path(found["header"]).read_text()
+    found["defined"] = {name.lower() for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", header)}
+    return found
+
+
+def main():
+    try:
+        env = settings()
+        folder = Path(env["dir"])
+        paths = {"folder": folder, "header": env["header"], "netlist": env["netlist"],
+                 "card": str(folder / "ldo_fit.model")}
+        vdd, temp = float(env["vdd"]), float(env["temp"])
+
+        # every block of the core must come from the bench's netlist
+        cells = Path(env["netlist"]).read_text()
+        defined = {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
+        if missing := [cell for cell in core_cells(CORE.read_text()) if cell.lower() not in defined]:
+            raise BenchError(f"$SIGNOFF_NETLIST lacks {', '.join(missing)}: list it in the bench's cell")
+
+        paths["osdi"] = str(compile_model(folder))
+
+        # blocks and fit
+        deck, probes = blocks_deck(paths, env["defined"], env["iload"], vdd)
+        log = simulate(folder, "blocks", deck)
+        parameters, figures = fit_model(*read_blocks(folder, log, probes), temp)
+        Path(paths["card"]).write_text(model_card("ldo_fit", parameters))
+
+        # transistors and model in the benches' frames
+        results = {}
+        for kind in ("transistor", "model"):
+            model = kind == "model"
+            simulate(folder, f"psrr_{kind}", psrr_deck(paths, env["defined"], model))
+            pins = frame(PSRR_BENCH, env["defined"])[3]
+            results[kind, "psrr"] = read_psrr(folder, pins["VIN"], pins["VOUT"])
+            (folder / "psrr.dat").rename(folder / f"psrr_{kind}.dat")
+
+            simulate(folder, f"loop_{kind}", loop_deck(paths, env["defined"], model))
+            vi = element(frame(LOOP_BENCH, env["defined"])[0], "Vi")
+            results[kind, "loop"] = read_loop(folder, vi[1], vi[2], vi[0].lower())
+            for name in ("loop_tv", "loop_ti"):
+                (folder / f"{name}.dat").rename(folder / f"{name}_{kind}.dat")
+    except (BenchError, ModelError, WrdataError, LoopError, OSError, KeyError, StopIteration) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    model_psrr, transistor_psrr = results["model", "psrr"], results["transistor", "psrr"]
+    print(f"psrr_1m_error_db = {error_db(model_psrr[1e6], transistor_psrr[1e6]):.4f}")
+    for at, label in ((1e6, "1m"), (1e5, "100k"), (1e4, "10k")):
+        print(f"psrr_{label}_model_db = {model_psrr[at]:.4f}")
+        print(f"psrr_{label}_transistor_db = {transistor_psrr[at]:.4f}")
+    for kind in ("model", "transistor"):
+        loop = results[kind, "loop"]
+        print(f"phase_margin_{kind}_deg = {loop.phase_margin_deg:.3f}")
+        print(f"crossover_{kind}_mhz = {loop.crossover_hz / 1e6:.4g}")
+    for name, value in figures.items():
+        print(f"fit_{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,412 @@
+Sensor Wake Regulator
+=====================
+
+Capless 1.2 V low-dropout regulator for a rectified RF supply, SKY130
+---------------------------------------------------------------------
+
+1. Description
+--------------
+
+The sensor wake regulator is a low-dropout regulator hard macro in SKY130
+(sky130A). It supplies 1.2 V at 50 uA to 0.5 mA to the core of a pressure-sensor
+chip from the rectified rail of an RF power link, 1.6 to 1.95 V, over -20 to
+85 C. Its only output capacitance is a 50 pF cap_mim_m3_1 on the chip, and its
+main figure is the rejection of rail ripple across the band where the sensor's
+logic and the rectifier put it.
+
+On the sensor chip the macro sits between the rectifier's reservoir and the
+sensor's core supply. The rectifier drives the VIN pin through its own source
+impedance (20 ohm with 50 pF of reservoir in every bench), a reference of
+0.6 V enters at VREF, and the chip's 1 MHz clock and an enable come from the
+wake-up logic. READY tells that logic when the output can be loaded.
+
+A folded-cascode OTA compares the divided output with VREF. Its output, its
+compensation network and a PMOS source follower are referenced to VIN, and the
+follower drives the gate of a pfet_01v8_lvt pass array, so the pass gate
+follows rail ripple with a low and constant drive impedance. A beta multiplier
+biases every block. A replica finger of the pass array feeds a current limit
+stepped in three bits for soft start, and a release clamp holds the output's
+slew when an overload ends. A power-good comparator on the feedback node and a
+SystemVerilog sequencer on the 1 MHz clock bring the regulator up in order and
+raise READY once the output is within its band.
+
+2. Pins
+-------
+
+The following table lists the macro's pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - VIN
+     - supply
+     - rectified rail, 1.6 to 1.95 V, referred to VSS
+   * - VSS
+     - ground
+     - ground of every block and of the sequencer
+   * - VOUT
+     - output
+     - regulated 1.2 V, 50 uA to 0.5 mA, with 50 pF cap_mim_m3_1 to VSS
+   * - VSENSE
+     - input
+     - Kelvin sense of VOUT at the load, tied to VOUT at the load's
+       supply point
+   * - VREF
+     - analog input
+     - 0.6 V reference, high impedance (the benches drive it through
+       10 kohm)
+   * - EN
+     - digital input
+     - enable, active high, on the VIN domain; low is power-down
+   * - CLK
+     - digital input
+     - 1 MHz clock of the sequencer, on the VIN domain
+   * - READY
+     - digital output
+     - high once the wake sequence has ended and the output is within
+       1.4 to 1.8 % of its set value; low in power-down
+
+Inside the macro the sequencer drives EN_BIAS, EN_AMP and ILIM<2:0> of the
+analog core, the power-on reset drives POR_N, and the power-good comparator
+drives PGOOD back into the sequencer. None of these leaves the macro.
+
+3. Operating conditions
+-----------------------
+
+The following table gives the range over which every row of section 4 holds.
+The macro was simulated at no supply above 1.95 V and no temperature outside
+-20 to 85 C, so no absolute rating beyond that range is given. The
+devices are the kit's 1.8 V pfet_01v8, pfet_01v8_lvt and nfet_01v8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Input rail VIN
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Load current
+     - 0.05
+     -
+     - 0.5
+     - mA
+   * - Load capacitance (cap_mim_m3_1)
+     -
+     - 50
+     -
+     - pF
+   * - Reference VREF
+     -
+     - 0.6
+     -
+     - V
+   * - Clock CLK
+     -
+     - 1
+     -
+     - MHz
+   * - Rail source impedance, reservoir
+     -
+     - 20, 50
+     -
+     - ohm, pF
+
+Every row is signed off at five corners. Three are locked by the
+specification, and sf_cold and fs_hot use the kit's sf and fs process files,
+which skew the lvt PMOS hardest and so bound the output stage. The following
+table lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VIN
+     - Temperature
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.6 V
+     - -20 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.95 V
+     - 85 C
+     - low
+   * - sf_cold
+     - sf
+     - 1.6 V
+     - -20 C
+     - high
+   * - fs_hot
+     - fs
+     - 1.95 V
+     - 85 C
+     - low
+
+4. Electrical characteristics
+-----------------------------
+
+The following table gives every row of the specification and of the project,
+with the least, typical and greatest figure over the corners, loads and rails
+that the row names. Its figures come from ``signoff run signoff/ldo.toml`` on
+this revision. "Extracted core" means that ldo_ota, ldo_buffer and ldo_pass ran
+as netlists extracted from their layout (capacitance only), and the other
+blocks as schematics with junction areas and estimated wire loads. The
+typical column is the worst figure at the typical corner. Stretch rows gate
+nothing.
+
+.. include:: datasheet_table.rst
+
+The following figures are printed by the same run, and no row judges them.
+The ground current at the hot corners comes from ``signoff sim
+signoff/ldo.toml iq`` at those corners, where the iq bench has no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 30 20
+
+   * - Figure
+     - Value
+     - Bench
+   * - Power-good trip below VREF, FB rising
+     - 1.42 % (sf_cold) to 1.80 % (fs_hot)
+     - pgood
+   * - Power-good release below VREF, FB falling
+     - 2.61 % (slow_cold) to 3.09 % (fs_hot)
+     - pgood
+   * - Power-good hysteresis at FB
+     - 6.9 to 8.4 mV
+     - pgood
+   * - Top limit during a 100 ohm overload
+     - 1.07 mA (sf_cold) to 1.62 mA (fs_hot)
+     - overload
+   * - Rail at which the power-on reset releases, 1 ms ramp
+     - 0.98 V (fast_hot) to 1.14 V (sf_cold)
+     - porwake
+   * - Rail when READY rises, 1 ms ramp
+     - 1.25 V (fast_hot) to 1.47 V (sf_cold)
+     - porwake
+   * - Ground current at 0.5 mA, fast_hot and fs_hot
+     - 308 and 564 uA
+     - iq
+
+The power-on reset's own supply current is 33 pA, as measured by the review
+of the first circuit on the same block, so it takes no share of the ground
+current or of the power-down current. The power-good comparator and the
+release clamp run only while EN_BIAS is high. Together they raised the
+ground current at typical from 55.5 to 57.9 uA, which the ground-current row
+includes.
+
+5. Typical curves
+-----------------
+
+The curves are made by ``make curves``, which runs the curve benches of
+benches/curves.toml under ``signoff sim`` on the extracted core and plots them
+with doc/plot_curves.py. Each corner runs at its own rail.
+
+Supply rejection is referred to the VIN pin, at both loads and at both ends of
+the rail (1.6 V at slow_cold, 1.95 V at fast_hot). The sharp peak near 11 MHz
+is a null of the output's response and gives no margin.
+
+.. image:: curves/psrr.png
+   :width: 90%
+
+The loop gain is measured by Tian's method at typical, 1.8 V. The phase margin
+is 69.0 degrees at 50 uA (crossover 1.52 MHz) and 58.9 degrees at 0.5 mA
+(crossover 6.14 MHz).
+
+.. image:: curves/loop.png
+   :width: 90%
+
+The load steps from 50 uA to 0.5 mA and back with 1 us edges. The undershoot
+is 107.6 mV at typical and slow_cold and 54.9 mV at fast_hot. On the way back
+the output overshoots by 134.7 mV at typical and 136.4 mV at slow_cold, to
+about 1.335 V.
+
+.. image:: curves/step.png
+   :width: 90%
+
+The wake-up sequence runs at typical with a 2.4 kohm load (0.5 mA).
+
+.. image:: curves/wake.png
+   :width: 90%
+
+The power-down input current is taken at the fast process, 1.95 V, with the
+output held at 0 V. It is 0.975 uA at 85 C and 3.2 nA at -20 C.
+
+.. image:: curves/pd_temperature.png
+   :width: 90%
+
+6. Wake sequence and timing
+---------------------------
+
+The sequencer counts the 1 MHz clock from the moment EN and POR_N are both
+high. EN low, or POR_N low while the rail rises, clears every output at once,
+with or without the clock. The following table gives the sequence.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Phase
+     - Outputs
+     - Cycles
+     - Ends at
+   * - OFF
+     - all low, pass gate tied to VIN, divider and bias open
+     - while EN is low
+     - EN high
+   * - SYNC
+     - two-flop synchroniser on EN and POR_N
+     - 1 to 2
+     - EN_BIAS high
+   * - BIAS
+     - EN_BIAS
+     - 3
+     -
+   * - AMP
+     - EN_AMP, ILIM = 0
+     - 2
+     -
+   * - RAMP
+     - ILIM = 1 to 7, one code a cycle
+     - 7
+     -
+   * - SETTLE
+     - ILIM = 7
+     - at least 2, then until PGOOD has passed two flops
+     -
+   * - DONE
+     - READY
+     - until EN falls
+     - 15.2 us after EN with PGOOD already high
+
+PGOOD is asynchronous to the clock and passes its own two-flop synchroniser.
+READY rises 2 to 3 us after PGOOD when PGOOD comes late, and stays high if
+PGOOD falls after DONE. The sequencer's self-checking testbench in Icarus
+compares it cycle by cycle with a reference model written in the bench, and a
+second run starting without any initial value checks that no output bit is
+unknown after reset (seq bench). The sequencer is hardened on sky130hd by
+the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+1.95 V) Liberty corners with a 5 % derate (flow bench). The kit has no
+Liberty between those temperatures and VIN, so the nearest views outside the
+range bound it.
+
+7. Limits of use
+----------------
+
+Light load
+   Below the specified 50 uA the output still regulates. With no load and
+   10 uA at fast_hot, 1.95 V it reads 1.2013 V, because a leakage-tracking
+   minimum load inside ldo_pass draws about ten times the pass array's own
+   leakage (lightload bench). At slow_cold and typical that load is negligible,
+   and the loop's phase margin at no load falls to 39 and 42 degrees. That
+   load also raises the ground current hot and fast, to the figures of
+   section 4.
+
+Overload
+   The current limit's top code holds the output current near three times
+   the largest load. After a 100 ohm overload of 20 us is released, the
+   release clamp holds the output's slew near 1 V/us, so the output returns
+   without overshoot above 1.3 V (overload_release row). While the clamp acts
+   the output rises in small steps, about 0.1 V at some 15 MHz, which also
+   show during wake-up and end before READY. A load that falls from 0.5 mA to
+   50 uA within 1 us lifts the output by about 135 mV, slower than the clamp's
+   threshold, and no row judges that edge.
+
+Slow rails
+   The power-on reset is a delay on VIN, so a rail that rises over a
+   millisecond releases the sequencer at 0.98 to 1.14 V of rail. READY then
+   waits in SETTLE for the power-good comparator, and rises with the output
+   within 1.22 % of its final value for ramps of 5 us to 1 ms at every corner
+   (por_ready_settled row). The sequencer then runs below the rail of
+   its Liberty corners, where its timing was not checked, with nearly a
+   whole period of setup slack at 1.6 V.
+
+Power-good offset
+   The power-good trip is built into its input pair's width ratio. Over 30
+   fixed-seed mismatch samples at typical its sigma is 0.29 % of VREF. A
+   part whose loop offset lies further below VREF than its trip would hold
+   READY low.
+
+8. Model
+--------
+
+A Verilog-A model, va/ldo_model.va, describes the regulator for system
+simulation. ``make model`` compiles it with OpenVAF into
+build/model/ldo_model.osdi, which ngspice loads with ``pre_osdi``. The model
+has the pins VIN, VSS, VOUT, VSENSE and VREF. It carries the divider, the
+OTA's transconductance with its mirror and folding poles and its output
+resistance, the compensation network to VIN, the follower with its tracking
+error and the current source's lag, the pass array as a moderate-inversion law
+whose gm and ro follow the load and whose triode limit gives the dropout
+(VOUT at most VIN less I Ron), the supply paths into the OTA output and the
+output node, and the leakage-tracking load.
+
+Its parameters are fitted at each corner and load by the model bench, which
+simulates the blocks through the sign-off netlists (the drawn blocks
+extracted), runs the fitted model and the transistors in the frame of the
+psrr bench, and prints the difference of their PSRR at 1 MHz
+(model_agreement row). The fit holds only near the operating point of its
+corner and load: it is a small-signal model with a large-signal pass law, and
+it carries no sequencer, current limit or power-down. Long ripple spectra
+from 1 kHz to 100 MHz and the rectifier's ripple shapes are run on the model
+by ``make spectra`` and recorded in the document Supply ripple spectra of the
+regulator model.
+
+9. Layout
+---------
+
+ldo_ota, ldo_buffer and ldo_pass are drawn with klayout.db shapes by the
+scripts in layout/ (``make gds``), checked by the kit's DRC decks in KLayout and
+Magic, matched by netgen, and extracted for every row. The following picture,
+made by doc/plot_layout.py, shows them from left to right.
+
+.. image:: layout.png
+   :width: 90%
+
+The following table gives their sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Matching
+   * - ldo_ota
+     - 44.6 x 55 um
+     - input pair in common centroid with dummies, in its own n-well tied
+       to TAIL; mirror and sinks interdigitated
+   * - ldo_buffer
+     - 17.3 x 19.1 um
+     - follower in its own n-well tied to its source
+   * - ldo_pass
+     - 32.8 x 39.8 um
+     - replica finger at the array's centre, switch in its own well
+
+The bias, compensation, divider, current limit, power-good, power-on reset and
+the sequencer are not drawn yet. Their figures in section 4 come from their
+schematics with estimated wire loads.

@@ -1,0 +1,281 @@
+#------------------------------------------------------------------------------
+# test_model.py : fits of the regulator model and their inputs
+#------------------------------------------------------------------------------
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from ldomeas.model import (BOLTZMANN_OVER_CHARGE, PORTS, ModelError, amplifier_shape, bench_frame, error_db,
+                           fit_amplifier, fit_compensation, fit_conductance, fit_miller, fit_model, fit_one_pole,
+                           fit_pass_law, fit_rational, fit_source, high_pass, model_card, pass_current,
+                           rational_response, read_table, read_values, split_core)
+from ldomeas.spectra import SpectraError, worst_in_band
+
+FREQ = np.logspace(3, 8, 51)
+W = 2 * np.pi * FREQ
+
+
+# one-pole stage
+@pytest.mark.parametrize("gain, pole", [(100.0, 1e6), (-40.0, 3e5), (2.5e-5, 2e7)])
+def test_one_pole_gain_and_pole(gain, pole):
+    found_gain, found_pole = fit_one_pole(FREQ, gain / (1 + 1j * FREQ / pole), (1e3, 1e8))
+
+    assert found_gain == pytest.approx(gain, rel=0.02)
+    assert found_pole == pytest.approx(pole, rel=0.02)
+
+
+def test_one_pole_from_a_noisy_stage():
+    rng = np.random.default_rng(7)
+    h = 80 / (1 + 1j * FREQ / 4e5) * (1 + 0.01 * rng.standard_normal(FREQ.size))
+    gain, pole = fit_one_pole(FREQ, h, (1e3, 1e8))
+
+    assert gain == pytest.approx(80, rel=0.03)
+    assert pole == pytest.approx(4e5, rel=0.03)
+
+
+# other shapes
+def test_conductance_and_capacitance():
+    g, c = fit_conductance(FREQ, 3e-6 + 1j * W * 40e-15, (1e3, 1e8))
+
+    assert g == pytest.approx(3e-6, rel=1e-6)
+    assert c == pytest.approx(40e-15, rel=1e-6)
+
+
+def test_amplifier_with_mirror_fold_and_zero():
+    h = 2e-5 * amplifier_shape(FREQ, 3e6, 20e6, 4e-9)
+    gm, f_mirror, f_fold, t_zero = fit_amplifier(FREQ, h, (1e3, 3e7))
+
+    assert gm == pytest.approx(2e-5, rel=0.01)
+    assert f_mirror == pytest.approx(3e6, rel=0.05)
+    assert f_fold == pytest.approx(20e6, rel=0.05)
+    assert t_zero == pytest.approx(4e-9, rel=0.05)
+
+
+def test_compensation_network():
+    y = 1 / (66e3 + 1 / (1j * W * 5e-12)) + 4e-9 + 1j * W * 20e-15
+    rz, cc, c_parallel, g_parallel = fit_compensation(FREQ, y, (1e3, 1e8))
+
+    assert rz == pytest.approx(66e3, rel=0.01)
+    assert cc == pytest.approx(5e-12, rel=0.01)
+    assert c_parallel == pytest.approx(20e-15, rel=0.05)
+    assert g_parallel == pytest.approx(4e-9, rel=0.05)
+
+
+def test_source_with_two_bias_poles():
+    y = 1e-6 + 1j * W * 50e-15 + 6e-6 * high_pass(FREQ, 1.4e6) + 2.4e-5 * high_pass(FREQ, 1.1e7)
+    g, c, ((gm_low, f_low), (gm_high, f_high)) = fit_source(FREQ, y, (1e3, 3e7))
+
+    assert g == pytest.approx(1e-6, rel=0.02)
+    assert (gm_low, gm_high) == pytest.approx((6e-6, 2.4e-5), rel=0.05)
+    assert (f_low, f_high) == pytest.approx((1.4e6, 1.1e7), rel=0.05)
+
+
+def test_miller_branch():
+    y = 2e-4 + 1j * W * 0.4e-12 + 1j * W * 0.17e-12 / (1 + 1j * FREQ / 9e6)
+    g, c, c_miller, corner = fit_miller(FREQ, y, (1e3, 1e8))
+
+    assert (g, c, c_miller) == pytest.approx((2e-4, 0.4e-12, 0.17e-12), rel=0.02)
+    assert corner == pytest.approx(9e6, rel=0.02)
+
+
+def test_rational_fourth_order():
+    denominator, numerator = np.array([2e3, 3e3, 600.0, 40.0]), np.array([1e-9, -2e-8, 3e-8, -1e-7])
+    y = rational_response(FREQ, denominator, numerator, -2e-9, 1e-10, 1e6)
+    found = fit_rational(FREQ, y, (1e3, 1e8), 4)
+
+    assert np.allclose(rational_response(FREQ, *found[:4], 1e6), y, rtol=1e-3, atol=1e-3 * np.abs(y).max())
+    assert found[4] < 1e-3
+
+
+# pass law
+LAW = {"i_spec": 4e-5, "v_th": 0.3, "slope": 1.6, "dibl": 0.08, "ron": 60.0}
+
+
+def test_pass_law_round_trip():
+    thermal = BOLTZMANN_OVER_CHARGE * 300.15
+    vsg, vsd, step = 0.55, 0.6, 1e-5
+    current = float(pass_current(vsg, vsd, LAW, thermal))
+    gm = float(pass_current(vsg + step, vsd, LAW, thermal) - pass_current(vsg - step, vsd, LAW, thermal)) / (2 * step)
+    gds = float(pass_current(vsg, vsd + step, LAW, thermal) - pass_current(vsg, vsd - step, LAW, thermal)) / (2 * step)
+    sweep_vsg = np.linspace(0.4, 0.75, 12)
+    sweep = {"vsg": sweep_vsg, "vsd": np.full(12, vsd), "current": pass_current(sweep_vsg, vsd, LAW, thermal)}
+    point = {"current": current, "gm": gm, "gds": gds, "vsg": vsg, "vsd": vsd}
+    law, misfit = fit_pass_law(point, sweep, LAW["ron"], 27)
+
+    assert law["slope"] == pytest.approx(1.6, abs=0.02)
+    assert law["dibl"] == pytest.approx(0.08, rel=0.01)
+    assert misfit < 0.01
+    assert float(pass_current(vsg, vsd, law, thermal)) == pytest.approx(current, rel=1e-3)
+
+
+def test_pass_law_dropout_holds_vout_below_vin_less_i_ron():
+    thermal = BOLTZMANN_OVER_CHARGE * 300.15
+    current = float(pass_current(1.6, 0.02, LAW, thermal))
+
+    assert 0.02 / LAW["ron"] * 0.99 < current <= 0.02 / LAW["ron"]
+
+
+def test_pass_law_refuses_a_ron_too_high_for_the_current():
+    point = {"current": 5e-4, "gm": 4e-3, "gds": 3e-4, "vsg": 0.5, "vsd": 0.6}
+    sweep = {"vsg": np.linspace(0.4, 0.6, 5), "vsd": np.full(5, 0.6), "current": np.linspace(1e-4, 1e-3, 5)}
+    with pytest.raises(ModelError):
+        fit_pass_law(point, sweep, 2000.0, 27)
+
+
+# worst and agreement, both orders
+@pytest.mark.parametrize("model_db, transistor_db", [(14.9, 15.9), (15.9, 14.9)])
+def test_error_is_the_distance_in_either_order(model_db, transistor_db):
+    assert error_db(model_db, transistor_db) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("values, at", [([12.0, 20.0, 30.0], 1e5), ([30.0, 20.0, 12.0], 1e7)])
+def test_worst_in_band_either_order(values, at):
+    worst, where = worst_in_band(np.array([1e5, 1e6, 1e7]), np.array(values), 1e5, 1e7)
+
+    assert (worst, where) == (12.0, at)
+
+
+def test_worst_in_band_outside_the_sweep_fails():
+    with pytest.raises(SpectraError):
+        worst_in_band(np.array([1e3, 1e4]), np.array([40.0, 30.0]), 1e5, 1e6)
+
+
+# simulator output
+LOG = """Doing analysis at TEMP = 27.000000
+op_vin = 1.788849461e+00
+op_gate = 1.270648051e+00
+"""
+
+
+def test_values_of_a_log():
+    assert read_values(LOG, ["op_vin", "op_gate"]) == {"op_vin": 1.788849461, "op_gate": 1.270648051}
+
+
+@pytest.mark.parametrize("text", ["", "op_vin = 1.7\n", "op_vin = 1.7\nop_gate = oops\n", "op_vin = 1.7\nop_gate = nan\n"])
+def test_missing_or_garbled_values_fail(text):
+    with pytest.raises(ModelError):
+        read_values(text, ["op_vin", "op_gate"])
+
+
+def test_table_reads(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" i-sweep v(a) i(b)\n 1e-5 1.2 3e-4\n 2e-5 1.1 4e-4\n")
+    scale, vectors = read_table(path)
+
+    assert scale.tolist() == [1e-5, 2e-5]
+    assert vectors["i(b)"].tolist() == [3e-4, 4e-4]
+
+
+@pytest.mark.parametrize("text", ["", " i-sweep v(a)\n", " i-sweep v(a)\n 1e-5 oops\n", " i-sweep v(a)\n 1e-5\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "sweep.dat"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(ModelError):
+        read_table(tmp_path / "absent.dat")
+
+
+def test_fit_refuses_missing_admittances():
+    y = {(row, column): np.ones(FREQ.size, complex) for row in PORTS for column in PORTS if column != "gate"}
+    with pytest.raises(ModelError):
+        fit_model(FREQ, y, {}, {}, {}, {}, 27)
+
+
+def test_fit_refuses_a_response_that_is_not_finite():
+    y = 3e-6 + 1j * W * 40e-15
+    y[10] = np.nan
+    with pytest.raises(ModelError):
+        fit_conductance(FREQ, y, (1e3, 1e8))
+
+
+# netlist rewriting
+CORE = """.subckt ldo_core VIN VSS VOUT
+Xota VIN VSS FB OUT ldo_ota
+Xbuf VIN OUT GATE ldo_buffer
+Cw OUT VIN 15f
+.ends ldo_core
+"""
+CELLS = """.subckt ldo_ota VIN VSS INM OUT
+.ends
+.subckt ldo_buffer VIN IN GATE
+.ends
+"""
+
+
+def test_split_moves_one_pin():
+    text, ports = split_core(CORE, CELLS, {("ldo_ota", "OUT"): "OUT_OTA"})
+
+    assert ports == ["VIN", "VSS", "VOUT", "OUT", "OUT_OTA"]
+    assert "Xota VIN VSS FB OUT_OTA ldo_ota" in text
+    assert "Xbuf VIN OUT GATE ldo_buffer" in text
+
+
+@pytest.mark.parametrize("core, splits", [
+    (CORE, {("ldo_ota", "NONE"): "X"}),
+    (CORE, {("ldo_pass", "VOUT"): "X"}),
+    (CORE.replace(".ends ldo_core\n", ""), {("ldo_ota", "OUT"): "X"}),
+])
+def test_split_of_a_wrong_pin_or_core_fails(core, splits):
+    with pytest.raises(ModelError):
+        split_core(core, CELLS, splits)
+
+
+def test_frame_needs_exactly_one_core():
+    deck = "* title\nXdut a 0 b ldo_core\nXtwo c 0 d ldo_core\n.end\n"
+    with pytest.raises(ModelError):
+        bench_frame(deck, set())
+
+
+# the compiled model against its own equations
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    from pathlib import Path
+
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is missing"
+    folder = tmp_path_factory.mktemp("model")
+    source = Path(__file__).resolve().parent.parent / "va" / "ldo_model.va"
+    subprocess.run(["openvaf", str(source), "-o", str(folder / "ldo_model.osdi")], check=True, capture_output=True)
+    return folder
+
+
+def run_model(folder, vref, iload):
+    parameters = dict(LAW, vin_op=1.8, vout_op=1.2, amp_op=1.0, gate_op=1.25, offset=0.0)
+    (folder / "card.spice").write_text(model_card("ldo_fit", parameters))
+    (folder / "test.sp").write_text(f"""* model test
+.include {folder / 'card.spice'}
+Vin vin 0 1.8
+Vref ref 0 {vref}
+Iload vout 0 {iload}
+Cload vout 0 50p
+Ndut vin 0 vout vout ref ldo_fit
+.control
+pre_osdi {folder / 'ldo_model.osdi'}
+op
+print v(vout)
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout
+    return read_values(done.stdout, ["v(vout)"])["v(vout)"]
+
+
+def test_model_regulates_at_twice_the_reference(compiled):
+    assert run_model(compiled, 0.6, 5e-4) == pytest.approx(1.2, abs=2e-3)
+
+
+def test_model_dropout_is_vin_less_i_ron(compiled):
+    vout = run_model(compiled, 1.0, 5e-4)
+    drop = 1.8 - vout
+
+    # the divider's 4 uA rides on the load
+    assert drop == pytest.approx(5.04e-4 * LAW["ron"], rel=0.05)
+    assert math.isfinite(vout)

@@ -1,0 +1,241 @@
+//------------------------------------------------------------------------------
+// ldo_model.va : small-signal and dropout model of the regulator
+//------------------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Every branch is linear about the operating point of its fit, except the
+// pass device, whose law sets gm and ro against load current and whose
+// triode limit sets the dropout. The fit writes every parameter.
+
+module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
+    inout VIN, VSS, VOUT, VSENSE, VREF;
+    electrical VIN, VSS, VOUT, VSENSE, VREF;
+    electrical fb, well, fold, mirror, amp, mid, gate, miller, bias_low, bias_high, sink_gate;
+    electrical track1, track2, track3, track4, feed1, feed2;
+
+    //--------------------------------------------------------------------------
+    // parameters
+    //--------------------------------------------------------------------------
+    // operating point of the fit
+    parameter real vin_op       = 1.8    from (0:inf);   // V, input pin
+    parameter real vout_op      = 1.2    from (0:inf);   // V, output
+    parameter real amp_op       = 1.0;                   // V, OTA output
+    parameter real gate_op      = 0.9;                   // V, pass gate
+
+    // feedback divider with its bypass capacitors
+    parameter real r_top        = 150e3  from (0:inf);   // ohm
+    parameter real r_bottom     = 150e3  from (0:inf);   // ohm
+    parameter real c_top        = 1e-12  from [0:inf);   // F, VSENSE to FB
+    parameter real c_bottom     = 1e-12  from [0:inf);   // F, FB to VSS with the inputs on FB
+
+    // input pair wells, tied to their tails
+    parameter real c_pickup     = 0;                     // F, well to FB
+    parameter real c_direct     = 0;                     // F, VIN to FB
+    parameter real f_well       = 1e6    from (0:inf);   // Hz, pole of the wells against VIN
+
+    // error amplifier
+    parameter real gm_ota       = 20e-6  from (0:inf);   // S, FB to OUT
+    parameter real f_mirror     = 3e6    from (0:inf);   // Hz, mirror pole of half the signal
+    parameter real f_fold       = 20e6   from (0:inf);   // Hz, folding-node pole
+    parameter real t_zero       = 0;                     // s, 1 / (2 pi z) of the feedforward zero
+    parameter real offset       = 0;                     // V, FB less VREF at the operating point
+    parameter real ro_ota       = 30e6   from (0:inf);   // ohm, output to VIN
+    parameter real c_ota        = 10e-15 from [0:inf);   // F, output to VIN
+    parameter real g_track      = 0;                     // S, output current per volt of VIN
+    parameter real c_track      = 0;                     // F, the same per volt per second
+
+    // the rest of the tracking error, a fourth-order rational function of
+    // s / (2 pi 1 MHz): numerator track_b0..b3 (S) over denominator
+    // track_a0..a3 (1) and a leading s^4
+    parameter real track_a0     = 1;
+    parameter real track_a1     = 4;
+    parameter real track_a2     = 6;
+    parameter real track_a3     = 4;
+    parameter real track_b0     = 0;
+    parameter real track_b1     = 0;
+    parameter real track_b2     = 0;
+    parameter real track_b3     = 0;
+
+    // compensation and the OTA output node
+    parameter real rz           = 66e3   from (0:inf);   // ohm
+    parameter real cc           = 5e-12  from (0:inf);   // F
+    parameter real c_amp        = 15e-15 from [0:inf);   // F, OUT to VIN, wiring and clamp
+    parameter real g_amp        = 0;                     // S, OUT to VIN
+    parameter real c_amp_gnd    = 0;                     // F, OUT to VSS
+    parameter real g_limit      = 0;                     // S, clamp current per volt of pass Vsg
+    parameter real g_limit_drain = 0;                    // S, clamp current per volt of pass Vds
+
+    // follower, its current source and the pass gate
+    parameter real gm_follower  = 200e-6 from (0:inf);   // S
+    parameter real g_follower   = 5e-6;                  // S, GATE to VSS through the follower
+    parameter real c_follower   = 15e-15;                // F, OUT to GATE
+    parameter real g_source     = 1e-6;                  // S, current source, GATE to VIN
+    parameter real c_gate_vin   = 0.3e-12;               // F, GATE to VIN, mostly the pass Cgs
+    parameter real c_miller     = 0;                     // F, source Cgd times its mirror, GATE to VIN
+    parameter real f_miller     = 1e6    from (0:inf);   // Hz, where the bias node lets it go
+    parameter real c_gate_gnd   = 30e-15;                // F, GATE to VSS
+    parameter real c_gd         = 20e-15;                // F, GATE to VOUT
+    parameter real gm_bias_low  = 0;                     // S, current source per volt, slow part of its bias
+    parameter real f_bias_low   = 1e6    from (0:inf);   // Hz
+    parameter real gm_bias_high = 0;                     // S, the same, fast part
+    parameter real f_bias_high  = 10e6   from (0:inf);   // Hz
+
+    // pass array
+    parameter real i_spec       = 1e-3   from (0:inf);   // A, specific current of the law
+    parameter real v_th         = 0.5;                   // V, threshold
+    parameter real slope        = 1.3    from [1:inf);   // subthreshold slope factor
+    parameter real dibl         = 0.05   from [0:inf);   // V/V, drain voltage added to the drive
+    parameter real ron          = 300    from (0:inf);   // ohm, fully on, dropout
+    parameter real c_drain      = 0;                     // F, VOUT to VSS in the array
+
+    // VIN-only current out of VOUT beside the law: the disconnect switch,
+    // whose gate sits at VSS, and the leakage-tracking sink, whose mirror
+    // lags VIN; a second-order rational function of s / (2 pi 1 MHz)
+    parameter real g_feed       = 0;                     // S
+    parameter real c_feed       = 0;                     // F
+    parameter real feed_a0      = 1;
+    parameter real feed_a1      = 2;
+    parameter real feed_b0      = 0;                     // S
+    parameter real feed_b1      = 0;                     // S
+
+    // leakage-tracking sink on VOUT
+    parameter real i_sink       = 0;                     // A
+    parameter real c_sink       = 0;                     // F, mirror Cgd times its ratio, VOUT to VSS
+    parameter real f_sink       = 1e6    from (0:inf);   // Hz, where its mirror gate lets it go
+
+    // other loads on VOUT and the input
+    parameter real i_aux        = 0;                     // A, replica holder and current limit
+    parameter real g_aux        = 0;                     // S
+    parameter real c_aux        = 0;                     // F
+    parameter real i_ground     = 30e-6;                 // A, input current less the pass current
+
+    // State nodes carry volts through this conductance.
+    localparam real g_unit = 1e-3;
+    localparam real w_scale = `M_TWO_PI * 1e6;
+
+    real vsg, vsd, drive, soft, i_sat, i_pass;
+
+    analog begin
+        //----------------------------------------------------------------------
+        // feedback divider
+        //----------------------------------------------------------------------
+        I(VSENSE, fb) <+ V(VSENSE, fb) / r_top + c_top * ddt(V(VSENSE, fb));
+        I(fb, VSS)    <+ V(fb, VSS) / r_bottom + c_bottom * ddt(V(fb, VSS));
+
+        // pair wells follow VIN above their pole and couple into FB
+        I(well, VSS) <+ g_unit * V(well, VSS)
+                      + g_unit / (`M_TWO_PI * f_well) * ddt(V(well, VSS) - V(VIN, VSS));
+        I(VIN, fb)   <+ c_pickup * ddt(V(well, VSS)) + c_direct * ddt(V(VIN, VSS));
+
+        //----------------------------------------------------------------------
+        // error amplifier, output referenced to VIN
+        //----------------------------------------------------------------------
+        // folding-node pole on the error
+        I(fold, VSS) <+ g_unit * (V(fold, VSS) - (V(fb, VREF) - offset))
+                      + g_unit / (`M_TWO_PI * f_fold) * ddt(V(fold, VSS));
+
+        // mirror pole on the half that crosses the mirror
+        I(mirror, VSS) <+ g_unit * (V(mirror, VSS) - V(fold, VSS))
+                        + g_unit / (`M_TWO_PI * f_mirror) * ddt(V(mirror, VSS));
+
+        // transconductance, OUT rises with FB; the input pair's feedforward
+        // adds a right-half-plane zero
+        I(VIN, amp) <+ gm_ota * 0.5 * (V(fold, VSS) + V(mirror, VSS)
+                                       - t_zero * ddt(V(fold, VSS) + V(mirror, VSS)));
+
+        // output resistance and capacitance to VIN
+        I(amp, VIN) <+ (V(amp, VIN) - (amp_op - vin_op)) / ro_ota + c_ota * ddt(V(amp, VIN));
+
+        // tracking error, output current drawn per volt of VIN
+        I(amp, VSS) <+ g_track * (V(VIN, VSS) - vin_op) + c_track * ddt(V(VIN, VSS));
+
+        // The bias, cascode and folding nodes lag VIN: a chain of four
+        // states in companion form, time in units of 1 / (2 pi 1 MHz).
+        I(track1, VSS) <+ g_unit * (ddt(V(track1, VSS)) / w_scale - V(track2, VSS));
+        I(track2, VSS) <+ g_unit * (ddt(V(track2, VSS)) / w_scale - V(track3, VSS));
+        I(track3, VSS) <+ g_unit * (ddt(V(track3, VSS)) / w_scale - V(track4, VSS));
+        I(track4, VSS) <+ g_unit * (ddt(V(track4, VSS)) / w_scale + track_a0 * V(track1, VSS)
+                                    + track_a1 * V(track2, VSS) + track_a2 * V(track3, VSS)
+                                    + track_a3 * V(track4, VSS) - (V(VIN, VSS) - vin_op));
+        I(amp, VSS) <+ track_b0 * V(track1, VSS) + track_b1 * V(track2, VSS)
+                     + track_b2 * V(track3, VSS) + track_b3 * V(track4, VSS);
+
+        //----------------------------------------------------------------------
+        // compensation, Rz and Cc to VIN
+        //----------------------------------------------------------------------
+        I(amp, mid) <+ V(amp, mid) / rz;
+        I(mid, VIN) <+ cc * ddt(V(mid, VIN));
+
+        // wiring and clamp on the OTA output
+        I(amp, VIN) <+ g_amp * (V(amp, VIN) - (amp_op - vin_op)) + c_amp * ddt(V(amp, VIN));
+        I(amp, VSS) <+ c_amp_gnd * ddt(V(amp, VSS));
+
+        // current limit below its threshold: the clamp still follows the replica
+        I(amp, VSS) <+ g_limit * (V(gate, VIN) - (gate_op - vin_op))
+                     + g_limit_drain * (V(VOUT, VIN) - (vout_op - vin_op));
+
+        //----------------------------------------------------------------------
+        // follower, source on the pass gate
+        //----------------------------------------------------------------------
+        // channel to its drain at VSS
+        I(gate, VSS) <+ gm_follower * (V(gate, amp) - (gate_op - amp_op))
+                      + g_follower * (V(gate, VSS) - gate_op);
+        I(gate, amp) <+ c_follower * ddt(V(gate, amp));
+
+        // current source from VIN, pass Cgs and wiring
+        I(VIN, gate) <+ g_source * (V(VIN, gate) - (vin_op - gate_op)) + c_gate_vin * ddt(V(VIN, gate));
+        I(gate, VSS) <+ c_gate_gnd * ddt(V(gate, VSS));
+        I(gate, VOUT) <+ c_gd * ddt(V(gate, VOUT));
+
+        // The source's Cgd reaches its bias node, and the mirror returns the
+        // current multiplied until the bias node's pole.
+        I(miller, VSS) <+ g_unit * V(miller, VSS)
+                        + g_unit / (`M_TWO_PI * f_miller) * ddt(V(miller, VSS) - V(gate, VIN));
+        I(gate, VIN)   <+ `M_TWO_PI * f_miller * c_miller * V(miller, VSS);
+
+        // The current source's bias node misses fast VIN ripple. Two high
+        // passes stand in for its spread-out response.
+        I(bias_low, VSS)  <+ g_unit * V(bias_low, VSS)
+                           + g_unit / (`M_TWO_PI * f_bias_low) * ddt(V(bias_low, VSS) - V(VIN, VSS));
+        I(bias_high, VSS) <+ g_unit * V(bias_high, VSS)
+                           + g_unit / (`M_TWO_PI * f_bias_high) * ddt(V(bias_high, VSS) - V(VIN, VSS));
+        I(VIN, gate) <+ gm_bias_low * V(bias_low, VSS) + gm_bias_high * V(bias_high, VSS);
+
+        //----------------------------------------------------------------------
+        // pass array
+        //----------------------------------------------------------------------
+        // Moderate-inversion law in which the drain lowers the threshold, so
+        // gm ro is 1 / dibl at every current. The triode limit holds VOUT at
+        // or below VIN less I ron.
+        vsg    = V(VIN, gate);
+        vsd    = V(VIN, VOUT);
+        drive  = (vsg + dibl * vsd - v_th) / (2 * slope * $vt);
+        soft   = ln(1 + limexp(drive));
+        i_sat  = i_spec * soft * soft + 1e-15;
+        i_pass = i_sat * tanh(vsd / (ron * i_sat));
+        I(VIN, VOUT) <+ i_pass;
+
+        // drain capacitance
+        I(VOUT, VSS) <+ c_drain * ddt(V(VOUT, VSS));
+
+        // switch and sink, driven by VIN alone
+        I(feed1, VSS) <+ g_unit * (ddt(V(feed1, VSS)) / w_scale - V(feed2, VSS));
+        I(feed2, VSS) <+ g_unit * (ddt(V(feed2, VSS)) / w_scale + feed_a0 * V(feed1, VSS)
+                                   + feed_a1 * V(feed2, VSS) - (V(VIN, VSS) - vin_op));
+        I(VOUT, VSS) <+ i_sink + g_feed * (V(VIN, VSS) - vin_op) + c_feed * ddt(V(VIN, VSS))
+                      + feed_b0 * V(feed1, VSS) + feed_b1 * V(feed2, VSS);
+
+        // The sink's Cgd reaches its mirror gate, multiplied by the mirror
+        // until the same pole.
+        I(sink_gate, VSS) <+ g_unit * V(sink_gate, VSS)
+                           + g_unit / (`M_TWO_PI * f_sink) * ddt(V(sink_gate, VSS) - V(VOUT, VSS));
+        I(VOUT, VSS)      <+ `M_TWO_PI * f_sink * c_sink * V(sink_gate, VSS);
+
+        //----------------------------------------------------------------------
+        // other loads
+        //----------------------------------------------------------------------
+        I(VOUT, VSS) <+ i_aux + g_aux * (V(VOUT, VSS) - vout_op) + c_aux * ddt(V(VOUT, VSS));
+        I(VIN, VSS)  <+ i_ground;
+    end
+endmodule

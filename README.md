@@ -4,7 +4,7 @@
 
 The sensor wake regulator is a capless low-dropout regulator hard macro in SKY130 (sky130A). It supplies 1.2 V at 50 uA to 0.5 mA to a pressure-sensor chip from a rectified RF rail of 1.6 to 1.95 V, over -20 to 85 C, with a 50 pF cap_mim_m3_1 load as its only output capacitance. Its main figure is supply rejection across the band of logic and rectifier ripple.
 
-A folded-cascode OTA with a PMOS input pair compares the divided output with a 0.6 V reference. Its output, its compensation network and a PMOS source follower are all referenced to VIN, and the follower drives the gate of a pfet_01v8_lvt pass array at L = 0.35 um. The pass gate therefore follows supply ripple with a low and constant drive impedance. A beta multiplier with a start-up branch biases every block. A replica finger of the pass array feeds a current limit whose threshold is stepped in three bits for soft start. Four off fingers of the array sense its leakage and set a minimum load of about ten times that leakage, which is negligible at typical but keeps the pass gate below VIN where the lvt array leaks hot and fast. A SystemVerilog sequencer, run through ngspice d_cosim from a 1 MHz clock, releases the bias, then the OTA, then steps the limit, then raises READY.
+A folded-cascode OTA with a PMOS input pair compares the divided output with a 0.6 V reference. Its output, its compensation network and a PMOS source follower are all referenced to VIN, and the follower drives the gate of a pfet_01v8_lvt pass array at L = 0.35 um. The pass gate therefore follows supply ripple with a low and constant drive impedance. A beta multiplier with a start-up branch biases every block. A replica finger of the pass array feeds a current limit whose threshold is stepped in three bits for soft start, and a release clamp beside it holds the output's slew when an overload ends. Four off fingers of the array sense its leakage and set a minimum load of about ten times that leakage, which is negligible at typical but keeps the pass gate below VIN where the lvt array leaks hot and fast. A SystemVerilog sequencer, run through ngspice d_cosim from a 1 MHz clock, releases the bias, then the OTA, then steps the limit, then raises READY once a power-good comparator on FB reports the output within its band.
 
 The following diagram shows the blocks and the main signals.
 
@@ -17,9 +17,10 @@ The following diagram shows the blocks and the main signals.
   ▲                           ldo_comp      │ CLAMP                      │        │
   │                         (Rz, Cc to VIN) └──── ldo_ilim ◄─────────────┼────────┘
  ldo_divider ◄── VSENSE ◄─────────────────────────────────────────────────┘── 50 pF MIM + load
- ldo_bias ──► IB_OTA, IB_BUF, IB_LIM
- ldo_por (VIN) ──► POR_N ─┐
- CLK 1 MHz, EN ───────────┴─► ldo_seq ──► EN_BIAS, EN_AMP, ILIM<2:0>, READY
+ ldo_bias ──► IB_OTA, IB_BUF, IB_LIM, IB_PG
+ ldo_pgood (FB against VREF) ──► PGOOD ─┐
+ ldo_por (VIN) ──► POR_N ───────────────┤
+ CLK 1 MHz, EN ─────────────────────────┴─► ldo_seq ──► EN_BIAS, EN_AMP, ILIM<2:0>, READY
 ```
 
 The blocks marked with an asterisk are drawn (section 4). Every row runs on their extracted netlists.
@@ -30,22 +31,23 @@ Each analog block is one hand-written SPICE subcircuit in spice/, and ldo_core w
 
 | Block | Function | Ports |
 |---|---|---|
-| ldo_bias | beta multiplier (res_high_po) with start-up branch, opened by EN_BIAS low | VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM |
+| ldo_bias | beta multiplier (res_high_po) with start-up branch, opened by EN_BIAS low | VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM IB_PG |
 | ldo_ota | folded cascode, PMOS input, cascode mirror to VIN, output pulled to VIN when off | VIN VSS INP INM OUT IB EN |
 | ldo_comp | Rz (res_high_po) in series with Cc (cap_mim_m3_1) from OUT to VIN | OUT VIN |
 | ldo_buffer | pfet_01v8_lvt source follower, body tied to its source in its own n-well, pass-gate tie to VIN when off | VIN VSS IN GATE IB EN |
 | ldo_pass | pfet_01v8 disconnect switch, pfet_01v8_lvt pass array of 5 um fingers, one replica finger, leakage-tracking minimum load | VIN VSS GATE VOUT SENSE EN |
 | ldo_divider | res_high_po halves with cap_mim_m3_1 across each, opened by EN low | VSENSE FB VSS EN |
-| ldo_ilim | replica current against a 3-bit threshold on a 1 pF integrating node, clamp on the OTA output | VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN |
+| ldo_ilim | replica current against a 3-bit threshold on a 1 pF integrating node, clamp on the OTA output, release clamp that pulls the OTA output up when VOUT rises faster than about 1 V/us | VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN |
+| ldo_pgood | comparator of FB against VREF with its trip built into the pair's width ratio (1.4 to 1.8 % below VREF) and hysteresis | VIN VSS VREF FB IB EN PGOOD |
 | ldo_por | delay on VIN with a Schmitt trigger, holds the sequencer in reset while the rail rises | VIN VSS POR_N |
-| ldo_core | wiring of the analog blocks above, with the VSENSE Kelvin pin | VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 |
-| ldo_seq | wake-up sequencer in SystemVerilog | clk en por_n en_bias en_amp ilim[2:0] ready |
+| ldo_core | wiring of the analog blocks above, with the VSENSE Kelvin pin | VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 PGOOD |
+| ldo_seq | wake-up sequencer in SystemVerilog | clk en por_n pgood en_bias en_amp ilim[2:0] ready |
 
-The ports differ from the architecture plan in three places. ldo_pass has a VSS pin for the inverter that drives its disconnect switch and for its leakage-tracking load. ldo_por is a block of its own, and ldo_seq has a por_n input, so that a rail rising with EN already high clears the sequencer just as EN low does.
+The ports differ from the architecture plan in four places. ldo_pass has a VSS pin for the inverter that drives its disconnect switch and for its leakage-tracking load. ldo_por is a block of its own, and ldo_seq has a por_n input, so that a rail rising with EN already high clears the sequencer just as EN low does. ldo_pgood is a block of its own, ldo_bias has a fourth sink for it, and ldo_core and ldo_seq carry its PGOOD output, because READY waits for the output to come within its band on a slow rail.
 
 ## 3 Results
 
-The figures of the following table come from `signoff run signoff/ldo.toml` (signoff 1.6c) on this revision, at the five corners of the configuration and over the reg bench's 30 fixed-seed mismatch samples at typical. ldo_ota, ldo_buffer and ldo_pass ran as their extracted netlists (capacitance only), and the other blocks as schematics with junction areas and estimated wire loads. ldo_core keeps its estimates of the wiring between blocks. The run ended SIGNOFF OPEN, with 22 of 30 rows met and the 8 rows of the model and the sequencer's bench and flow, which are not built yet, failing. No figure comes from a model.
+The figures of the following table come from `signoff run signoff/ldo.toml` (signoff 1.6c) on this revision, at the five corners of the configuration and over the 30 fixed-seed mismatch samples of the reg and pgood benches at typical. ldo_ota, ldo_buffer and ldo_pass ran as their extracted netlists (capacitance only), and the other blocks as schematics with junction areas and estimated wire loads. ldo_core keeps its estimates of the wiring between blocks. The run ended SIGNOFF PASS, with every binding row met (33 items of its spec check) and the three planted faults caught. The stretch row psrr_1m_stretch was missed and is printed. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
 
 The corners are the three locked ones and two of the project's own. The kit's sf and fs process files skew the lvt PMOS hardest, so they bound the output stage where ss and ff do not.
 
@@ -57,36 +59,53 @@ The corners are the three locked ones and two of the project's own. The kit's sf
 | sf_cold | sf | 1.6 V | -20 C | high |
 | fs_hot | fs | 1.95 V | 85 C | low |
 
-The following table gives the worst value of each row over the corners and conditions, with where it fell. "Extracted" means the three drawn blocks ran from their layout.
+The following table gives the worst value of each row over the corners and conditions, with where it fell. "Extracted" means that the three drawn blocks ran from their layout. "Model" marks the model's agreement with the extracted transistors, "Icarus" the sequencer's RTL and "flow" the sequencer routed by the stock flow.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | function_typical | 1.164 to 1.236 V | 1.2002 V | typical | extracted |
-| function | 1.164 to 1.236 V | 1.1992 to 1.2003 V | sf_cold, fast_hot | extracted |
-| regulation | at most 3 % | 0.095 % | fast_hot | extracted |
-| regulation_mismatch | at most 3 % | 1.509 % | typical, sample 23 of 30 | extracted |
+| function | 1.164 to 1.236 V | 1.1976 to 1.2002 V | fs_hot, typical | extracted |
+| regulation | at most 3 % | 0.199 % | fs_hot | extracted |
+| regulation_mismatch | at most 3 % | 1.678 % | typical, sample 16 of 30 | extracted |
 | psrr_to_100k | at least 20 dB | 23.07 dB | sf_cold, 500 uA, 1.6 V | extracted |
-| psrr_1m | at least 10 dB | 11.98 dB | fs_hot, 500 uA, 1.6 V | extracted |
-| psrr_1m_to_10m | at least 0 dB | 9.47 dB | fs_hot, 500 uA, 1.6 V | extracted |
-| psrr_1m_stretch | at least 18 dB (stretch) | 11.98 dB, missed | fs_hot, 500 uA, 1.6 V | extracted |
-| phase_margin | at least 50 deg | 53.95 deg | sf_cold, 500 uA, 1.95 V | extracted |
-| undershoot | at most 150 mV | 107.1 mV | typical, 1.6 V | extracted |
+| psrr_1m | at least 10 dB | 11.88 dB | fs_hot, 500 uA, 1.6 V | extracted |
+| psrr_1m_to_10m | at least 0 dB | 9.16 dB | fs_hot, 500 uA, 1.6 V | extracted |
+| psrr_1m_stretch | at least 18 dB (stretch) | 11.88 dB, missed | fs_hot, 500 uA, 1.6 V | extracted |
+| phase_margin | at least 50 deg | 53.21 deg | sf_cold, 500 uA, 1.95 V | extracted |
+| undershoot | at most 150 mV | 108.96 mV | typical, 1.6 V | extracted |
 | ready_time | at most 20 us | 15.21 us | every corner | extracted |
-| ready_settled | at most 2 % | 0.0001 % | typical | extracted |
-| wake_overshoot | at most 1.3 V | 1.2003 V | fast_hot | extracted |
-| ground_current | at most 70 uA | 55.47 uA | typical, 1.8 V | extracted |
-| powerdown_current | at most 10 uA | 0.938 uA | fast_hot | extracted |
-| powerdown_current_stretch | at most 2 uA (stretch) | 0.938 uA | fast_hot | extracted |
+| ready_settled | at most 2 % | 0.0004 % | sf_cold | extracted |
+| wake_overshoot | at most 1.3 V | 1.2002 V | typical | extracted |
+| ground_current | at most 70 uA | 57.86 uA | typical, 1.8 V | extracted |
+| powerdown_current | at most 10 uA | 0.975 uA | fast_hot | extracted |
+| powerdown_current_stretch | at most 2 uA (stretch) | 0.975 uA | fast_hot | extracted |
 | gate_headroom | at most 0.85 V | 0.809 V | slow_cold, 1.6 V | extracted |
-| bias_startup | at most 3 us | 0.116 us | slow_cold | extracted |
+| bias_startup | at most 3 us | 0.115 us | slow_cold | extracted |
 | bias_current | at least 0.5 uA | 0.781 uA | sf_cold | extracted |
-| limit_phase_margin | at least 45 deg | 64.5 deg | sf_cold, code 0 | extracted |
-| limit_ringing | at most 10 mV | 0.0063 mV | slow_cold | extracted |
+| model_agreement | at most 3 dB | 0.109 dB | fs_hot, 500 uA | model against extracted |
+| sequencer_bench | 0 failed checks | 0 of 507,486 | one run | Icarus |
+| sequencer_reset | 0 unknown bits | 0 | one run | Icarus |
+| flow_routed | 0 violations | 0 | one run | flow |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 796.3, 798.6 ns | slow, fast Liberty | flow |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.640, 0.170 ns | slow, fast Liberty | flow |
+| limit_phase_margin | at least 45 deg | 57.19 deg | sf_cold, code 0 | extracted |
+| limit_ringing | at most 10 mV | 0.057 mV | sf_cold | extracted |
 | pass_intrinsic_gain | at least 4 | 4.95 | fs_hot, 1.6 V | extracted |
-| por_function | 1.164 to 1.236 V | 1.1992 to 1.2003 V | sf_cold, fast_hot | extracted |
-| por_ready_settled | at most 2 % | 0.149 % | fast_hot, 50 us ramp | extracted |
+| por_function | 1.164 to 1.236 V | 1.1976 to 1.2002 V | fs_hot, typical | extracted |
+| por_ready_settled | at most 2 % | 1.213 % | fast_hot, 1 ms ramp | extracted |
+| pgood_threshold | 1 to 2 % | 1.423 to 1.800 % | sf_cold, fs_hot | extracted |
+| pgood_threshold_mismatch | 0.3 to 2.5 % | 0.995 to 2.086 % | typical, 30 samples | extracted |
+| overload_release | at most 1.3 V | 1.224 V | fs_hot, 50 uA | extracted |
 
-The last five rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro and a wake with EN tied to VIN as the rail rises. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.31 V there.
+The last eight rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip and the output's peak after an overload is released. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.26 V at slow_cold, 1.6 V (swing bench).
+
+The following table lists the planted faults of signoff/ldo.toml. Each is a patch under tests/faults/ that signoff applies to a copy of the project, and each must fail its row there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| comp_cap_decade | compensation capacitor drawn 16 um square in place of 50 um, a decade low | phase_margin (18 to 30 degrees at typical) |
+| pgood_ratio_lost | power-good reference fingers drawn at the FB fingers' width, so the trip moves to VREF | pgood_threshold (0.15 % at typical) |
+| ready_on_raw_pgood | sequencer leaves SETTLE on the raw PGOOD in place of its synchronised copy | sequencer_bench (2,313 failed checks) |
 
 Each drawn block also has a configuration of its own (kind analog), with the three locked corners and one row on that block alone. `signoff run` on each ended SIGNOFF PASS on this revision, with zero errors in both DRC decks, an LVS match and the block's row met on its extracted netlist. The following table gives their rows.
 
@@ -98,7 +117,9 @@ Each drawn block also has a configuration of its own (kind analog), with the thr
 
 The corner crossings, the mismatch statistics at every corner and the OTA's saturation margins are recorded in the document Corners and mismatch in doc/, with the commands that made them.
 
-Some behaviour lies outside the specified range and no row judges it. With `signoff sim` on this revision (extracted), the output at 1.95 V reads 1.2013 V with no load and 10 uA at fast_hot, and 1.2011 V and 1.2010 V at fs_hot, because the leakage-tracking load holds the pass above its leakage. At slow_cold and typical, where that load is negligible, the loop's phase margin at no load falls to 40 and 43 degrees (loop bench), and is 56 degrees or more from 10 uA up. The leakage-tracking load raises the ground current hot and fast: at 0.5 mA and 1.8 to 1.95 V the iq bench reads 305 uA at fast_hot, 560 uA at fs_hot and 93 uA at tt, 85 C (against 55 uA at typical), where no row applies.
+Some behaviour lies outside the specified range and no row judges it. With `signoff sim` on this revision (extracted), the output at 1.95 V reads 1.2013 V with no load and 10 uA at fast_hot, because the leakage-tracking load holds the pass above its leakage. At slow_cold and typical, where that load is negligible, the loop's phase margin at no load falls to 39 and 42 degrees (loop bench), and is 55 degrees or more from 10 uA up. The leakage-tracking load raises the ground current hot and fast: at 0.5 mA and 1.95 V the iq bench reads 308 uA at fast_hot and 564 uA at fs_hot (against 57.9 uA at typical), where no row applies. A load that falls from 0.5 mA to 50 uA within 1 us lifts the output by about 135 mV at typical and slow_cold (`make curves`), and no row judges that edge.
+
+The model, the spectra and the datasheet are described in section 5. The design failures met so far are kept in doc/failures.rst.
 
 ## 4 Layout
 
@@ -120,7 +141,7 @@ A planted layout fault (tests/faults/follower_in_vin_well.patch) joins the follo
 
 ## 5 Use
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, KLayout's Python module, GNU make, Python 3 with the packages of requirements.txt, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification and checks the drawn cells. Only a run whose last line reads SIGNOFF PASS is signed off.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, OpenVAF, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout's Python module, GNU make, Python 3 with the packages of requirements.txt, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every row of the specification and checks the drawn cells. Only a run whose last line reads SIGNOFF PASS is signed off.
 
 The main job, the whole-circuit wake-up at the typical corner with the sequencer through d_cosim, is run by:
 
@@ -139,24 +160,25 @@ The following table lists the other make targets.
 | Target | What it does |
 |---|---|
 | gds | draws the three cells into build/gds |
+| model | compiles the Verilog-A model into build/model/ldo_model.osdi with OpenVAF |
 | signoff | `signoff run` on every configuration in signoff/ |
+| flow | the sequencer through the stock OpenROAD flow on sky130hd, with route violations and slack at the slow and fast Liberty corners |
+| curves | the datasheet's curves, from the curve benches of benches/curves.toml, plotted into doc/curves by doc/plot_curves.py |
+| spectra | supply ripple from 1 kHz to 100 MHz and the rectifier's ripple shapes on the fitted model, recorded in doc/spectra.rst |
 | margins | saturation margins of the OTA and follower at the five corners (schematic, since it reads device parameters) |
 | mismatch | 30-sample mismatch of the reg bench at the five corners, with mean, sigma, three sigma and worst sample |
 | crossings | reg, psrr, loop and step at the crossings of the ranges that no corner covers |
 
-CI runs `bash .ci/run`, which builds the sequencer and the layouts from source, runs `signoff run` on each configuration in signoff/, prints the open items and then calls `make test`.
+The datasheet is doc/datasheet.rst. Its electrical table, doc/datasheet_table.rst, is written by doc/datasheet_table.py from the values of a `signoff run`.
+
+The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists, and compares the fitted model with the transistors on PSRR at 1 MHz. The sequencer's self-checking testbench and reset test are in benches/seq/, and its stock-flow script in flow/.
+
+CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model from source, runs `signoff run` on each configuration in signoff/, prints the open items and then calls `make test`.
 
 ## 6 Open items
 
-Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. The open items are the following:
+Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built, and the list holds only the stretch row psrr_1m_stretch, missed at 11.88 dB at fs_hot, 500 uA, 1.6 V. PSRR at 1 MHz equals the loop's return difference there, so better gate tracking alone cannot reach 18 dB.
 
-- the Verilog-A model and its agreement row
-- the sequencer's self-checking bench, reset test and stock-flow rows
-- the planted faults in the circuits and the logic
-- the datasheet
-- the stretch row psrr_1m_stretch, missed at 11.98 dB
-- the power-on reset's level detection
-
-The power-on reset is a delay on VIN with no level detector. A rail that rises more slowly than the delay releases it early, at 1.42 V of rail for a 50 us ramp at typical. The porwake bench still met its rows with 50 us ramps because READY rises about 15 us after the release, when the ramp has ended. A much slower ramp would raise READY while the rail is still rising, and no bench runs one yet.
+The blocks outside the drawn core (bias, compensation, divider, current limit, power-good, power-on reset) are simulated as schematics with estimated wire loads, and the sequencer is hardened only as far as the stock flow's routed block.
 
 The design failures met so far, with their causes and fixes, are kept in the document Design failures, and the findings of the design reviews with the runs that cover them in the document Design review, both in doc/.
