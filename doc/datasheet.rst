@@ -201,7 +201,7 @@ signoff/ldo.toml iq`` at those corners, where the iq bench has no row.
      - 6.9 to 8.4 mV
      - pgood
    * - Top limit during a 100 ohm overload
-     - 1.07 mA (sf_cold) to 1.62 mA (fs_hot)
+     - 1.23 mA (sf_cold) to 1.93 mA (fs_hot)
      - overload
    * - Rail at which the power-on reset releases, 1 ms ramp
      - 0.98 V (fast_hot) to 1.14 V (sf_cold)
@@ -328,8 +328,11 @@ Light load
    section 4.
 
 Overload
-   The current limit's top code holds the output current near three times
-   the largest load. After a 100 ohm overload of 20 us is released, the
+   The current limit's top code holds the output current at 1.23 to 1.93 mA
+   with the output shorted, 3.7 to 3.9 times the largest load hot and fast.
+   It cannot be lower, because with the output in regulation the limit is
+   lowest at sf_cold and must stay above the 0.5 mA load there with
+   mismatch. After a 100 ohm overload of 20 us is released, the
    release clamp holds the output's slew near 1 V/us, so the output returns
    without overshoot above 1.3 V (overload_release row). While the clamp acts
    the output rises in small steps, about 0.1 V at some 15 MHz, which also

@@ -218,9 +218,10 @@ extracted netlists, unless a run is named.
    * - T5
      - Overload release lifts the output to 1.33 to 1.58 V.
      - risks the load's supply
-     - Threshold unit cut from 0.8 to 0.47 uA, so the top limit is 1.07 to
-       1.62 mA. A release clamp in ldo_ilim pulls the OTA output up when
-       VOUT rises faster than about 1 V/us (Design failures, section 18).
+     - Threshold unit cut from 0.8 to 0.6 uA, so the top limit is 1.23 to
+       1.93 mA (it cannot be lower, Design failures, section 19). A release
+       clamp in ldo_ilim pulls the OTA output up when VOUT rises faster than
+       about 1 V/us (Design failures, section 18).
      - overload bench, 100 ohm for 20 us at code 7, then released, at 50 uA
        and 0.5 mA: peak at most 1.224 V (fs_hot, 50 uA), held by the
        project's overload_release row. limit_phase_margin 57.19 degrees and

@@ -312,12 +312,36 @@ Cause
 Attempts
    1. The threshold unit was cut from 0.8 to 0.55 and then to 0.47 uA, which
       brought the top limit to 1.50 to 1.55 mA at fast_hot and 1.07 mA at
-      sf_cold. The peak fell to 1.29 V at 500 uA, but stayed at 1.46 to
+      sf_cold (later raised to 0.6 uA, section 19). The peak fell to 1.29 V at 500 uA, but stayed at 1.46 to
       1.53 V with a 50 uA load, where the pass must turn almost off.
    2. A release clamp was added in ldo_ilim. A 0.2 pF capacitor couples
       VOUT onto a diode node, and once the output rises faster than about
       2 V/us its detector outruns a keeper and pulls the OTA output up
       through a PMOS. The output then comes back at a limited slew, so the
-      OTA is near its regulating level when the output arrives. The peak is
+      OTA is near its regulating level when the output arrives. The peak was
       1.224 V at most over the five corners and both loads (overload bench,
-      signoff sim).
+      signoff sim), and is 1.268 V with the limit of section 19.
+
+19. Current limit below the load in a mismatch sample at sf_cold
+----------------------------------------------------------------
+
+After the threshold unit was cut to 0.47 uA, ``make mismatch`` gave a worst
+error of 6.96 % at sf_cold (sample 24 of 30), with the output at 1.117 V at
+1.95 V and 0.5 mA. The locked mismatch row runs at typical only and still
+passed.
+
+Cause
+   With the output in regulation the top code limits at 0.70 to 0.74 mA at
+   sf_cold (a load sweep on the nominal circuit), well below the 1.07 mA
+   that the overload bench reads with the output near 0.1 V. That left 1.4
+   times the largest load, and the replica mirror's 2 um by 1 um output
+   device spread the limit enough for one sample to fall to the load.
+
+Fix
+   The unit is 0.6 uA, and the replica mirror is four times larger in area
+   at the same ratio (32 um by 2 um into 4 um by 2 um). The same sample set
+   at sf_cold then gave a worst error of 1.756 % (``signoff sim signoff/ldo.toml
+   reg --corner sf_cold --samples 30``). The top limit during an overload is
+   1.23 mA at sf_cold and up to 1.93 mA at fs_hot, 3.7 to 3.9 times the
+   largest load hot and fast, and the release peak stays at 1.27 V or below
+   (overload bench).

@@ -1,4 +1,4 @@
-.. made by: signoff sim build/model.toml model --corner typical,slow_cold,fast_hot --at iload=50u,500u --samples 0 -j 2 --out build/spectra/fit; python3 benches/model/spectra.py build/spectra/fit doc
+.. made by: make spectra
 
 Supply ripple spectra of the regulator model
 ============================================

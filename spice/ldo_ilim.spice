@@ -57,21 +57,24 @@ XMSG16 NREP  VCG   SENSE SENSE sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=
 
 * ----------------------------------------------------------------------------
 * Replica mirror, 8 to 1 down
+* Long and wide, because the output device's mismatch sets the limit's
+* spread from part to part.
 * ----------------------------------------------------------------------------
-XMRD   NREP  NREP  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMRO   INT   NREP  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRD   NREP  NREP  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMRO   INT   NREP  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
-* Threshold, (code + 1) x 0.47 uA
+* Threshold, (code + 1) x 0.6 uA
 * ----------------------------------------------------------------------------
-* The top code limits at 1.07 mA (sf_cold) to 1.55 mA (fast_hot), about three
-* times the largest load, so an overload's release has little charge to undo.
-XMT0   INT   PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=2.35 l=2 ad=0.68 as=0.68 pd=5.28 ps=5.28
-XMT1   T1    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=2.35 l=2 ad=0.68 as=0.68 pd=5.28 ps=5.28
+* The top code must stay well above the 0.5 mA load at sf_cold with the
+* output in regulation, where the limit is lowest, and as low as that allows
+* hot and fast, so an overload's release has little charge to undo.
+XMT0   INT   PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT1   T1    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMS1   INT   ILIMB0 T1   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2   T2    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=4.7 l=2 ad=1.36 as=1.36 pd=9.98 ps=9.98
+XMT2   T2    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMS2   INT   ILIMB1 T2   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT3   T3    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=9.4 l=2 ad=2.73 as=2.73 pd=19.58 ps=19.58
+XMT3   T3    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMS3   INT   ILIMB2 T3   VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------

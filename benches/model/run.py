@@ -172,37 +172,30 @@ def blocks_deck(paths, defined, iload, vdd):
     return deck, list(probes)
 
 
-def psrr_deck(paths, defined, model):
-    lines, index, _, pins = frame(PSRR_BENCH, defined)
+def frame_deck(bench, paths, defined, model):
+    """The bench's circuit around the model or the transistors, and its pins."""
+    lines, index, _, pins = frame(bench, defined)
     includes = [f'.include "{paths["header"]}"']
     if model:
         lines[index] = model_instance(pins)
         includes.append(f'.include "{paths["card"]}"')
     else:
         includes += [f'.include "{paths["netlist"]}"', f'.include "{CORE}"']
-    deck = fill("psrr.sp", {"INCLUDES": "\n".join(includes), "FRAME": "\n".join(lines),
-                            "LOAD_MODEL": f"pre_osdi {paths['osdi']}" if model else "",
-                            "VIN": pins["VIN"], "VOUT": pins["VOUT"]})
-    return deck
+    fields = {"INCLUDES": "\n".join(includes), "FRAME": "\n".join(lines),
+              "LOAD_MODEL": f"pre_osdi {paths['osdi']}" if model else ""}
+    return lines, pins, fields
+
+
+def psrr_deck(paths, defined, model):
+    _, pins, fields = frame_deck(PSRR_BENCH, paths, defined, model)
+    return fill("psrr.sp", {**fields, "VIN": pins["VIN"], "VOUT": pins["VOUT"]})
 
 
 def loop_deck(paths, defined, model):
-    lines, index, _, pins = frame(LOOP_BENCH, defined)
+    lines, _, fields = frame_deck(LOOP_BENCH, paths, defined, model)
     vi, ii = element(lines, "Vi"), element(lines, "Ii")
-    includes = [f'.include "{paths["header"]}"']
-    if model:
-        lines[index] = model_instance(pins)
-        includes.append(f'.include "{paths["card"]}"')
-    else:
-        includes += [f'.include "{paths["netlist"]}"', f'.include "{CORE}"']
-    return fill("loop.sp", {"INCLUDES": "\n".join(includes), "FRAME": "\n".join(lines),
-                            "LOAD_MODEL": f"pre_osdi {paths['osdi']}" if model else "",
-                            "X": vi[1], "Y": vi[2], "VI": vi[0].lower(), "II": ii[0].lower()})
+    return fill("loop.sp", {**fields, "X": vi[1], "Y": vi[2], "VI": vi[0].lower(), "II": ii[0].lower()})
 
-
-#------------------------------------------------------------------------------
-# results
-#------------------------------------------------------------------------------
 def read_blocks(folder, log, probes):
     values = read_values(log, [f"op_{key}" for key in probes] + [f"dropout_{key}" for key in DROPOUT])
     op = {key: values[f"op_{key}"] for key in probes}
