@@ -76,37 +76,44 @@ that command on this revision.
      - Three sigma plus systematic
      - Worst sample
    * - typical
-     - +0.010 %
-     - 0.556 %
-     - 1.668 %
-     - 1.742 %
-     - 1.509 % (sample 23)
+     - +0.021 %
+     - 0.713 %
+     - 2.138 %
+     - 2.212 %
+     - 1.678 % (sample 16)
    * - slow_cold
-     - -0.049 %
-     - 0.554 %
-     - 1.663 %
-     - 1.717 %
-     - 1.564 % (sample 23)
+     - -0.044 %
+     - 0.712 %
+     - 2.137 %
+     - 2.191 %
+     - 1.739 % (sample 16)
    * - fast_hot
-     - +0.024 %
-     - 0.558 %
-     - 1.675 %
-     - 1.770 %
-     - 1.533 % (sample 1)
+     - +0.036 %
+     - 0.714 %
+     - 2.142 %
+     - 2.236 %
+     - 1.679 % (sample 16)
    * - sf_cold
-     - -0.058 %
-     - 0.558 %
-     - 1.673 %
-     - 1.743 %
-     - 1.574 % (sample 23)
+     - -0.051 %
+     - 0.713 %
+     - 2.140 %
+     - 2.210 %
+     - 1.756 % (sample 16)
    * - fs_hot
-     - -0.008 %
-     - 0.562 %
-     - 1.685 %
-     - 1.758 %
-     - 1.575 % (sample 23)
+     - -0.015 %
+     - 0.721 %
+     - 2.162 %
+     - 2.247 %
+     - 1.782 % (sample 16)
 
-Every corner meets the 2.4 % aim. The first circuit had a sigma of 0.82 % at
+Every corner meets the 2.4 % aim. The sigma was 0.556 % at typical on the
+revision that drew the core. The draws follow the order of the devices in the
+netlist, and the bias block's new sink for the power-good comparator shifted
+every later draw, so this is a new set of 30 samples. With that sink and the
+comparator removed the old set returns exactly (0.556 %, worst 1.509 %), and
+with only the comparator's FB input moved to a source of its own the new set
+is unchanged (0.713 %), so the rise is the sampling spread of 30 draws and
+not an effect of the comparator. The first circuit had a sigma of 0.82 % at
 typical. The PMOS mirror, which carried half the variance, is now five times
 larger in area, the folding sinks three times, and each matched finger draws
 its own mismatch.
@@ -121,8 +128,10 @@ that includes signoff/ldo.toml. The drawn blocks run extracted. The psrr,
 loop and step benches sweep both rails at every corner and the reg bench
 sweeps the rail itself, so the two ff, 85 C crossings with resistors and
 capacitors high (1.6 and 1.95 V) give the same figures. The following table
-gives the worst value of each row at each crossing, from that command on this
-revision.
+gives the worst value of each row at each crossing, from that command on the
+revision that drew the core. It was not run again after the power-good
+comparator, the release clamp and the new limit threshold were added, so
+those changes are covered at the five corners of ``signoff run`` only.
 
 .. list-table::
    :header-rows: 1
@@ -203,10 +212,14 @@ Before the core was drawn, the schematic was held to an undershoot of at most
 55 degrees at every corner and crossing, so that the drawn core's capacitance
 on the OTA output could be afforded. On the schematic the least phase margin
 was 56.0 degrees (sf_cold, 0.5 mA, 1.95 V, ``signoff sim --schematic``). With
-the three blocks extracted the undershoot (107.1 mV at worst) and the PSRR at
-1 MHz (11.98 dB at worst) keep those margins, but the phase margin reads
-53.95 degrees at sf_cold and 54.84 degrees at the ss_cold_high crossing, 1 to
-2 degrees under the 55-degree aim and 4 degrees or more above the 50-degree
-row. The drawn core costs about 2 degrees there, from the wiring of the pass
-array's switched supply (133 fF) and its gate rather than from OUT, whose
-wiring extracts at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer.
+the three blocks extracted the undershoot (108.96 mV at worst) and the PSRR at
+1 MHz (11.84 dB at worst) keep those margins, but the phase margin reads
+53.21 degrees at sf_cold in ``signoff run`` on this revision, and read 54.84
+degrees at the ss_cold_high crossing on the revision that drew the core. That
+is 1 to 2 degrees under the 55-degree aim and 3 degrees or more above the
+50-degree row. The drawn core costs about 2 degrees there, from the wiring of
+the pass array's switched supply (133 fF) and its gate rather than from OUT,
+whose wiring extracts at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer. The
+power-good comparator's input pair on FB costs another 0.7 degrees (53.97
+against 53.33 degrees at sf_cold, 0.5 mA, 1.95 V, loop bench with its FB input
+moved to a source of its own).

@@ -344,7 +344,7 @@ Slow rails
    The power-on reset is a delay on VIN, so a rail that rises over a
    millisecond releases the sequencer at 0.98 to 1.14 V of rail. READY then
    waits in SETTLE for the power-good comparator, and rises with the output
-   within 1.22 % of its final value for ramps of 5 us to 1 ms at every corner
+   within 1.24 % of its final value for ramps of 5 us to 1 ms at every corner
    (por_ready_settled row). The sequencer then runs below the rail of
    its Liberty corners, where its timing was not checked, with nearly a
    whole period of setup slack at 1.6 V.

@@ -16,7 +16,7 @@ The figures of sections 2 and 3 come from ``signoff run signoff/ldo.toml`` on
 the first circuit, all schematic with estimated wire loads, at the typical,
 slow_cold and fast_hot corners and over its 30-sample fixed-seed mismatch
 run. Those of section 4 come from the same command on the revision that added
-the power-good and the release clamp, at five corners, with ldo_ota,
+the power-good, the release clamp and the new limit threshold, at five corners, with ldo_ota,
 ldo_buffer and ldo_pass extracted.
 The README gives the current figure of every row.
 
@@ -159,7 +159,7 @@ The first circuit was reviewed by simulation outside the three locked
 corners, in the document Design Review of the Architecture Plan, section
 "Review of the First Circuit". The following table lists its nine cases. Its
 figures come from ``signoff run signoff/ldo.toml`` on the revision that added
-the power-good and the release clamp, with ldo_ota, ldo_buffer and ldo_pass as
+the power-good, the release clamp and the new limit threshold, with ldo_ota, ldo_buffer and ldo_pass as
 extracted netlists, unless a run is named.
 
 .. list-table::
@@ -191,7 +191,7 @@ extracted netlists, unless a run is named.
      - Leakage-tracking minimum load in ldo_pass, regular-threshold OTA
        mirror with lvt cascodes, VCP re-set (Design failures, sections 10 and
        11). fs_hot is a corner of the configuration.
-     - Every row holds at fs_hot: regulation 0.199 %, psrr_to_100k at
+     - Every row holds at fs_hot: regulation 0.094 %, psrr_to_100k at
        50 uA 29 dB or more, undershoot 47 to 55 mV. The reg bench at 50 uA
        is part of the regulation row.
    * - T3
@@ -211,7 +211,7 @@ extracted netlists, unless a run is named.
        waits in SETTLE until PGOOD has passed two flops (Design failures,
        sections 15 to 17). The reset itself stays a delay on VIN.
      - porwake bench with 5 us, 50 us, 200 us and 1 ms ramps at every
-       corner: error at READY at most 1.213 % (fast_hot, 1 ms), held by
+       corner: error at READY at most 1.232 % (fast_hot, 1 ms), held by
        por_ready_settled. pgood_threshold and pgood_threshold_mismatch hold
        the trip. ``signoff run signoff/ldo.toml`` on the revision that added
        the power-good.
@@ -223,9 +223,9 @@ extracted netlists, unless a run is named.
        clamp in ldo_ilim pulls the OTA output up when VOUT rises faster than
        about 1 V/us (Design failures, section 18).
      - overload bench, 100 ohm for 20 us at code 7, then released, at 50 uA
-       and 0.5 mA: peak at most 1.224 V (fs_hot, 50 uA), held by the
-       project's overload_release row. limit_phase_margin 57.19 degrees and
-       limit_ringing 0.057 mV still met, same run.
+       and 0.5 mA: peak at most 1.268 V (fs_hot, 50 uA), held by the
+       project's overload_release row. limit_phase_margin 59.80 degrees and
+       limit_ringing 0.017 mV still met, same run.
    * - T6
      - At no load the output floated to 1.70 V at fast_hot, 1.95 V.
      - outside the specified range
@@ -248,10 +248,10 @@ extracted netlists, unless a run is named.
      - OUT kept short in the drawn OTA and follower.
      - OUT wiring extracted at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer.
        Every row runs on the extracted blocks: undershoot 108.96 mV,
-       psrr_1m 11.88 dB, phase margin 53.21 degrees at worst.
+       psrr_1m 11.84 dB, phase margin 53.21 degrees at worst.
    * - T9
      - PSRR at 1 MHz is the loop's return difference, so the 18 dB
        stretch row is out of reach of better gate tracking alone.
      - misses the stretch row
      - None in this round.
-     - psrr_1m_stretch 11.88 dB at fs_hot, 500 uA, 1.6 V, listed as open.
+     - psrr_1m_stretch 11.84 dB at fs_hot, 500 uA, 1.6 V, listed as open.

@@ -64,38 +64,38 @@ The following table gives the worst value of each row over the corners and condi
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | function_typical | 1.164 to 1.236 V | 1.2002 V | typical | extracted |
-| function | 1.164 to 1.236 V | 1.1976 to 1.2002 V | fs_hot, typical | extracted |
-| regulation | at most 3 % | 0.199 % | fs_hot | extracted |
+| function | 1.164 to 1.236 V | 1.1990 to 1.2002 V | fs_hot, typical | extracted |
+| regulation | at most 3 % | 0.094 % | fast_hot | extracted |
 | regulation_mismatch | at most 3 % | 1.678 % | typical, sample 16 of 30 | extracted |
 | psrr_to_100k | at least 20 dB | 23.07 dB | sf_cold, 500 uA, 1.6 V | extracted |
-| psrr_1m | at least 10 dB | 11.88 dB | fs_hot, 500 uA, 1.6 V | extracted |
-| psrr_1m_to_10m | at least 0 dB | 9.16 dB | fs_hot, 500 uA, 1.6 V | extracted |
-| psrr_1m_stretch | at least 18 dB (stretch) | 11.88 dB, missed | fs_hot, 500 uA, 1.6 V | extracted |
+| psrr_1m | at least 10 dB | 11.84 dB | fs_hot, 500 uA, 1.6 V | extracted |
+| psrr_1m_to_10m | at least 0 dB | 9.13 dB | fs_hot, 500 uA, 1.6 V | extracted |
+| psrr_1m_stretch | at least 18 dB (stretch) | 11.84 dB, missed | fs_hot, 500 uA, 1.6 V | extracted |
 | phase_margin | at least 50 deg | 53.21 deg | sf_cold, 500 uA, 1.95 V | extracted |
 | undershoot | at most 150 mV | 108.96 mV | typical, 1.6 V | extracted |
 | ready_time | at most 20 us | 15.21 us | every corner | extracted |
-| ready_settled | at most 2 % | 0.0004 % | sf_cold | extracted |
+| ready_settled | at most 2 % | 0.0001 % | typical | extracted |
 | wake_overshoot | at most 1.3 V | 1.2002 V | typical | extracted |
-| ground_current | at most 70 uA | 57.86 uA | typical, 1.8 V | extracted |
+| ground_current | at most 70 uA | 57.80 uA | typical, 1.8 V | extracted |
 | powerdown_current | at most 10 uA | 0.975 uA | fast_hot | extracted |
 | powerdown_current_stretch | at most 2 uA (stretch) | 0.975 uA | fast_hot | extracted |
 | gate_headroom | at most 0.85 V | 0.809 V | slow_cold, 1.6 V | extracted |
 | bias_startup | at most 3 us | 0.115 us | slow_cold | extracted |
 | bias_current | at least 0.5 uA | 0.781 uA | sf_cold | extracted |
-| model_agreement | at most 3 dB | 0.109 dB | fs_hot, 500 uA | model against extracted |
+| model_agreement | at most 3 dB | 0.045 dB | fs_hot, 500 uA | model against extracted |
 | sequencer_bench | 0 failed checks | 0 of 507,486 | one run | Icarus |
 | sequencer_reset | 0 unknown bits | 0 | one run | Icarus |
 | flow_routed | 0 violations | 0 | one run | flow |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 796.3, 798.6 ns | slow, fast Liberty | flow |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.640, 0.170 ns | slow, fast Liberty | flow |
-| limit_phase_margin | at least 45 deg | 57.19 deg | sf_cold, code 0 | extracted |
-| limit_ringing | at most 10 mV | 0.057 mV | sf_cold | extracted |
+| limit_phase_margin | at least 45 deg | 59.80 deg | sf_cold, code 0 | extracted |
+| limit_ringing | at most 10 mV | 0.017 mV | sf_cold | extracted |
 | pass_intrinsic_gain | at least 4 | 4.95 | fs_hot, 1.6 V | extracted |
-| por_function | 1.164 to 1.236 V | 1.1976 to 1.2002 V | fs_hot, typical | extracted |
-| por_ready_settled | at most 2 % | 1.213 % | fast_hot, 1 ms ramp | extracted |
+| por_function | 1.164 to 1.236 V | 1.1990 to 1.2002 V | fs_hot, typical | extracted |
+| por_ready_settled | at most 2 % | 1.232 % | fast_hot, 1 ms ramp | extracted |
 | pgood_threshold | 1 to 2 % | 1.423 to 1.800 % | sf_cold, fs_hot | extracted |
 | pgood_threshold_mismatch | 0.3 to 2.5 % | 0.995 to 2.086 % | typical, 30 samples | extracted |
-| overload_release | at most 1.3 V | 1.224 V | fs_hot, 50 uA | extracted |
+| overload_release | at most 1.3 V | 1.268 V | fs_hot, 50 uA | extracted |
 
 The last eight rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip and the output's peak after an overload is released. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.26 V at slow_cold, 1.6 V (swing bench).
 
@@ -117,7 +117,7 @@ Each drawn block also has a configuration of its own (kind analog), with the thr
 
 The corner crossings, the mismatch statistics at every corner and the OTA's saturation margins are recorded in the document Corners and mismatch in doc/, with the commands that made them.
 
-Some behaviour lies outside the specified range and no row judges it. With `signoff sim` on this revision (extracted), the output at 1.95 V reads 1.2013 V with no load and 10 uA at fast_hot, because the leakage-tracking load holds the pass above its leakage. At slow_cold and typical, where that load is negligible, the loop's phase margin at no load falls to 39 and 42 degrees (loop bench), and is 55 degrees or more from 10 uA up. The leakage-tracking load raises the ground current hot and fast: at 0.5 mA and 1.95 V the iq bench reads 308 uA at fast_hot and 564 uA at fs_hot (against 57.9 uA at typical), where no row applies. A load that falls from 0.5 mA to 50 uA within 1 us lifts the output by about 135 mV at typical and slow_cold (`make curves`), and no row judges that edge.
+Some behaviour lies outside the specified range and no row judges it. With `signoff sim` on this revision (extracted), the output at 1.95 V reads 1.2013 V with no load and 10 uA at fast_hot, because the leakage-tracking load holds the pass above its leakage. At slow_cold and typical, where that load is negligible, the loop's phase margin at no load falls to 39 and 42 degrees (loop bench), and is 55 degrees or more from 10 uA up. The leakage-tracking load raises the ground current hot and fast: at 0.5 mA and 1.95 V the iq bench reads 308 uA at fast_hot and 564 uA at fs_hot (against 57.8 uA at typical), where no row applies. A load that falls from 0.5 mA to 50 uA within 1 us lifts the output by about 135 mV at typical and slow_cold (`make curves`), and no row judges that edge.
 
 The model, the spectra and the datasheet are described in section 5. The design failures met so far are kept in doc/failures.rst.
 
@@ -177,7 +177,7 @@ CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model fr
 
 ## 6 Open items
 
-Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built, and the list holds only the stretch row psrr_1m_stretch, missed at 11.88 dB at fs_hot, 500 uA, 1.6 V. PSRR at 1 MHz equals the loop's return difference there, so better gate tracking alone cannot reach 18 dB.
+Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built, and the list holds only the stretch row psrr_1m_stretch, missed at 11.84 dB at fs_hot, 500 uA, 1.6 V. PSRR at 1 MHz equals the loop's return difference there, so better gate tracking alone cannot reach 18 dB.
 
 The blocks outside the drawn core (bias, compensation, divider, current limit, power-good, power-on reset) are simulated as schematics with estimated wire loads, and the sequencer is hardened only as far as the stock flow's routed block.
 
