@@ -108,7 +108,7 @@ XMKS   CLAMP INT   KR    VIN  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.5
 * a limited slew. It is idle in regulation, where the keeper holds RP at VIN.
 XMRB   RN    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRK   RP    PBIAS VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMRD   RN    RN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN   RN    RN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS   RP    RN    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCR    VOUT  RN   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMRU   CLAMP RP    VIN   VIN  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
