@@ -8,6 +8,8 @@ import re
 
 import numpy as np
 
+from .wrdata import WrdataError, read_columns
+
 
 class ModelError(ValueError):
     pass
@@ -140,19 +142,9 @@ def read_values(text, names):
 def read_table(path):
     """(scale, {name: real array}) of a real wrdata table with wr_singlescale and wr_vecnames."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from error
-    if len(header) < 2 or not rows:
-        raise ModelError(f"{path}: no header or no rows")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ModelError(f"{path}: unparsed row ({error})") from error
-    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: rows do not match the header, or a value is not finite")
+        header, table = read_columns(path, lambda names: len(names) >= 2, "has no scale and vector")
+    except WrdataError as error:
+        raise ModelError(str(error)) from error
     return table[:, 0], {name: table[:, 1 + k] for k, name in enumerate(header[1:])}
 
 

@@ -10,7 +10,7 @@ class WrdataError(ValueError):
     pass
 
 
-def _read_table(path, header_ok, header_problem):
+def read_columns(path, header_ok, header_problem):
     """Return (header, table) of a wrdata file whose header passes header_ok."""
     try:
         with open(path) as handle:
@@ -37,7 +37,7 @@ def _read_table(path, header_ok, header_problem):
 
 def read_wrdata(path):
     """Return (scale, {name: complex array}) from an AC table, real and imaginary columns paired."""
-    header, table = _read_table(path, lambda names: len(names) >= 3 and (len(names) - 1) % 2 == 0,
+    header, table = read_columns(path, lambda names: len(names) >= 3 and (len(names) - 1) % 2 == 0,
                                 "is not a scale and value pairs")
     names = header[1::2]
     if header[2::2] != names:
@@ -49,7 +49,7 @@ def read_wrdata(path):
 def read_wrdata_real(path):
     """Return (scale, {name: real array}) from a transient or other real table, one column a vector."""
     # a complex table repeats each name over its two columns
-    header, table = _read_table(path, lambda names: len(names) >= 2 and len(set(names)) == len(names),
+    header, table = read_columns(path, lambda names: len(names) >= 2 and len(set(names)) == len(names),
                                 "is not a scale and vectors of distinct names, so the table is not real")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise WrdataError(f"{path}: the scale {header[0]} does not rise")
