@@ -12,20 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import plot_curves as curves  # noqa: E402
 from ldomeas.wrdata import WrdataError, read_wrdata_real  # noqa: E402
 
-REAL_TABLE = """ time              v(en)             v(vout)
- 0.0000000000e+00  0.0000000000e+00  1.0e-08
- 1.0000000000e-06  1.8000000000e+00  0.6
- 2.0000000000e-06  1.8000000000e+00 -1.2e-03
-"""
+CASES = Path(__file__).resolve().parent / "cases" / "curves"
 
 
 #------------------------------------------------------------------------------
 # real tables
 #------------------------------------------------------------------------------
-def test_real_table_columns_become_vectors(tmp_path):
-    path = tmp_path / "run.dat"
-    path.write_text(REAL_TABLE)
-    time, vectors = read_wrdata_real(path)
+def test_real_table_columns_become_vectors():
+    time, vectors = read_wrdata_real(CASES / "real_table.dat")
 
     assert time.tolist() == [0.0, 1e-6, 2e-6]
     assert sorted(vectors) == ["v(en)", "v(vout)"]
@@ -38,26 +32,15 @@ def test_missing_real_table_fails(tmp_path):
         read_wrdata_real(tmp_path / "absent.dat")
 
 
-@pytest.mark.parametrize(
-    "text",
-    [
-        "",
-        " time\n 0 1\n",
-        " time v(a)\n",
-        " time v(a)\n 0 1.0\n 1e-9 inf\n",
-        " time v(a)\n 0 1.0\n 1e-9 oops\n",
-        " time v(a)\n 0 1.0\n 1e-9\n",
-        " time v(a) v(b)\n 0 1.0 2.0 3.0\n",
-        " frequency v(a) v(a)\n 1e3 1.0 0.5\n",
-        " time v(a)\n 0 1.0\n 0 2.0\n",
-        " time v(a)\n 1e-9 1.0\n 0 2.0\n",
-    ],
-)
-def test_garbled_real_table_fails(tmp_path, text):
-    path = tmp_path / "run.dat"
-    path.write_text(text)
+@pytest.mark.parametrize("name", [
+    "garbled_empty.dat", "garbled_scale_only.dat", "garbled_header_only.dat",
+    "garbled_infinite_value.dat", "garbled_word_value.dat", "garbled_short_row.dat",
+    "garbled_long_row.dat", "garbled_complex_pairs.dat", "garbled_repeated_time.dat",
+    "garbled_falling_time.dat",
+])
+def test_garbled_real_table_fails(name):
     with pytest.raises(WrdataError):
-        read_wrdata_real(path)
+        read_wrdata_real(CASES / name)
 
 
 #------------------------------------------------------------------------------
@@ -122,46 +105,21 @@ def test_step_that_stays_high_fails():
         curves.step_excursions(vout, load)
 
 
-def test_corners_are_gathered_through_includes(tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "typical"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n')
-    config = tmp_path / "config.toml"
-    config.write_text(f'include = "{limits}"\n\n[[corner]]\nname = "hot"\nprocess = "ff"\nvdd = 1.95\ntemp = 85\n')
-
-    found = curves.corners(config)
+def test_corners_are_gathered_through_includes():
+    found = curves.corners(CASES / "with_include.toml")
     assert sorted(found) == ["hot", "typical"]
     assert found["typical"]["vdd"] == 1.8
 
 
-def test_missing_include_fails(tmp_path):
-    config = tmp_path / "config.toml"
-    config.write_text(f'include = "{tmp_path / "absent.toml"}"\n')
+def test_missing_include_fails():
     with pytest.raises(curves.CurveError):
-        curves.corners(config)
+        curves.corners(CASES / "missing_include.toml")
 
 
 #------------------------------------------------------------------------------
 # whole script on made-up runs
 #------------------------------------------------------------------------------
-CORNERS = """
-[[corner]]
-name = "typical"
-process = "tt"
-vdd = 1.8
-temp = 27
-
-[[corner]]
-name = "slow_cold"
-process = "ss"
-vdd = 1.6
-temp = -20
-
-[[corner]]
-name = "fast_hot"
-process = "ff"
-vdd = 1.95
-temp = 85
-"""
+CORNERS = (CASES / "corners.toml").read_text()
 
 
 def write_table(path, scale, columns):

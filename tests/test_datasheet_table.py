@@ -11,10 +11,7 @@ spec = importlib.util.spec_from_file_location("datasheet_table", SCRIPT)
 datasheet_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet_table)
 
-
-def write_values(path, records):
-    path.write_text("row,where,value,unit,netlist\n"
-                    + "".join(f"{row},{where},{value},dB,schematic\n" for row, where, value in records))
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 
 
 # ------------------------------------------------------------------------------
@@ -52,10 +49,8 @@ def test_summary_reads_typical_and_range():
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-def test_values_are_grouped_by_row(tmp_path):
-    path = tmp_path / "values.csv"
-    write_values(path, [("psrr_1m", "typical", 15.0), ("psrr_1m", "fs_hot", 11.9), ("phase_margin", "typical", 60)])
-    values = datasheet_table.read_values(path)
+def test_values_are_grouped_by_row():
+    values = datasheet_table.read_values(CASES / "values.csv")
     assert values["psrr_1m"] == [("typical", 15.0), ("fs_hot", 11.9)]
 
 
@@ -64,11 +59,9 @@ def test_missing_values_fail(tmp_path):
         datasheet_table.read_values(tmp_path / "absent.csv")
 
 
-def test_garbled_value_fails(tmp_path):
-    path = tmp_path / "values.csv"
-    write_values(path, [("psrr_1m", "typical", "n/a")])
+def test_garbled_value_fails():
     with pytest.raises(datasheet_table.TableError):
-        datasheet_table.read_values(path)
+        datasheet_table.read_values(CASES / "garbled_value.csv")
 
 
 def test_row_without_a_value_fails():

@@ -4,6 +4,7 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -88,26 +89,7 @@ def test_mismatched_vectors_fail():
 
 
 # Tian's method on a loop with a known return ratio
-DECK = """tian test loop
-E1 e 0 0 x {gain}
-Ro e y {ro}
-Cy y 0 {cy}
-Rin x 0 {rin}
-Vi x y dc 0 ac 0
-Ii 0 x dc 0 ac 0
-.control
-set wr_singlescale
-set wr_vecnames
-alter vi acmag=1
-ac dec 20 1k 1g
-wrdata tv.dat v(x) v(y)
-alter vi acmag=0
-alter ii acmag=1
-ac dec 20 1k 1g
-wrdata ti.dat i(vi)
-.endc
-.end
-"""
+DECK = (Path(__file__).resolve().parent / "cases" / "loop" / "tian.sp").read_text()
 
 
 def test_tian_matches_return_ratio(tmp_path):

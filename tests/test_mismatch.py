@@ -2,22 +2,17 @@
 # test_mismatch.py : mismatch statistics of the reg bench
 #------------------------------------------------------------------------------
 import math
+from pathlib import Path
 
 import pytest
 
 from ldomeas.mismatch import MismatchError, collect, read_figure, statistics
 
-
-def write_sample(folder, corner, number, offset, error):
-    run = folder / f"{corner}_sample_{number}"
-    run.mkdir()
-    (run / "run.log").write_text(f"error_pct = {error}\nnote: noise\noffset_pct = {offset}\n")
+CASES = Path(__file__).resolve().parent / "cases" / "mismatch"
 
 
-def test_known_answer(tmp_path):
-    for number, offset in enumerate([1.0, -1.0, 2.0, 0.0], start=1):
-        write_sample(tmp_path, "typical", number, offset, abs(offset) + 0.1)
-    result = statistics(collect(tmp_path, "typical", 4))
+def test_known_answer():
+    result = statistics(collect(CASES / "runs", "typical", 4))
 
     assert result["mean_pct"] == pytest.approx(0.5)
     assert result["sigma_pct"] == pytest.approx(math.sqrt(5 / 3))
@@ -33,18 +28,17 @@ def test_worst_sample_in_either_order(errors, worst):
     assert statistics(samples)["worst_sample"] == worst
 
 
-def test_missing_sample_fails(tmp_path):
-    write_sample(tmp_path, "typical", 1, 0.1, 0.1)
+def test_missing_sample_fails():
     with pytest.raises(MismatchError):
-        collect(tmp_path, "typical", 2)
+        collect(CASES / "runs", "typical", 5)
 
 
-@pytest.mark.parametrize("text", ["offset_pct = nan\n", "offset_pct = 1.2.3\n", "offset = 1\n", ""])
-def test_garbled_log_fails(tmp_path, text):
-    log = tmp_path / "run.log"
-    log.write_text(text)
+@pytest.mark.parametrize("name", [
+    "garbled_nan.log", "garbled_two_points.log", "garbled_other_name.log", "garbled_empty.log",
+])
+def test_garbled_log_fails(name):
     with pytest.raises(MismatchError):
-        read_figure(log, "offset_pct")
+        read_figure(CASES / name, "offset_pct")
 
 
 def test_one_sample_is_not_a_statistic():

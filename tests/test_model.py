@@ -4,6 +4,7 @@
 import math
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -14,6 +15,7 @@ from ldomeas.model import (BOLTZMANN_OVER_CHARGE, PORTS, ModelError, amplifier_s
                            rational_response, read_table, read_values, split_core)
 from ldomeas.spectra import SpectraError, worst_in_band
 
+CASES = Path(__file__).resolve().parent / "cases" / "model"
 FREQ = np.logspace(3, 8, 51)
 W = 2 * np.pi * FREQ
 
@@ -144,37 +146,30 @@ def test_worst_in_band_outside_the_sweep_fails():
 
 
 # simulator output
-LOG = """Doing analysis at TEMP = 27.000000
-op_vin = 1.788849461e+00
-op_gate = 1.270648051e+00
-"""
+LOG = (CASES / "values.log").read_text()
 
 
 def test_values_of_a_log():
     assert read_values(LOG, ["op_vin", "op_gate"]) == {"op_vin": 1.788849461, "op_gate": 1.270648051}
 
 
-@pytest.mark.parametrize("text", ["", "op_vin = 1.7\n", "op_vin = 1.7\nop_gate = oops\n", "op_vin = 1.7\nop_gate = nan\n"])
-def test_missing_or_garbled_values_fail(text):
+@pytest.mark.parametrize("name", ["empty", "one_value", "word_value", "nan_value"])
+def test_missing_or_garbled_values_fail(name):
     with pytest.raises(ModelError):
-        read_values(text, ["op_vin", "op_gate"])
+        read_values((CASES / f"garbled_values_{name}.log").read_text(), ["op_vin", "op_gate"])
 
 
-def test_table_reads(tmp_path):
-    path = tmp_path / "sweep.dat"
-    path.write_text(" i-sweep v(a) i(b)\n 1e-5 1.2 3e-4\n 2e-5 1.1 4e-4\n")
-    scale, vectors = read_table(path)
+def test_table_reads():
+    scale, vectors = read_table(CASES / "sweep.dat")
 
     assert scale.tolist() == [1e-5, 2e-5]
     assert vectors["i(b)"].tolist() == [3e-4, 4e-4]
 
 
-@pytest.mark.parametrize("text", ["", " i-sweep v(a)\n", " i-sweep v(a)\n 1e-5 oops\n", " i-sweep v(a)\n 1e-5\n"])
-def test_garbled_table_fails(tmp_path, text):
-    path = tmp_path / "sweep.dat"
-    path.write_text(text)
+@pytest.mark.parametrize("name", ["empty", "header_only", "word_value", "short_row"])
+def test_garbled_table_fails(name):
     with pytest.raises(ModelError):
-        read_table(path)
+        read_table(CASES / f"garbled_sweep_{name}.dat")
 
 
 def test_missing_table_fails(tmp_path):
@@ -196,17 +191,8 @@ def test_fit_refuses_a_response_that_is_not_finite():
 
 
 # netlist rewriting
-CORE = """.subckt ldo_core VIN VSS VOUT
-Xota VIN VSS FB OUT ldo_ota
-Xbuf VIN OUT GATE ldo_buffer
-Cw OUT VIN 15f
-.ends ldo_core
-"""
-CELLS = """.subckt ldo_ota VIN VSS INM OUT
-.ends
-.subckt ldo_buffer VIN IN GATE
-.ends
-"""
+CORE = (CASES / "core.spice").read_text()
+CELLS = (CASES / "cells.spice").read_text()
 
 
 def test_split_moves_one_pin():
@@ -228,16 +214,13 @@ def test_split_of_a_wrong_pin_or_core_fails(core, splits):
 
 
 def test_frame_needs_exactly_one_core():
-    deck = "* title\nXdut a 0 b ldo_core\nXtwo c 0 d ldo_core\n.end\n"
     with pytest.raises(ModelError):
-        bench_frame(deck, set())
+        bench_frame((CASES / "two_cores.sp").read_text(), set())
 
 
 # the compiled model against its own equations
 @pytest.fixture(scope="module")
 def compiled(tmp_path_factory):
-    from pathlib import Path
-
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is missing"
     folder = tmp_path_factory.mktemp("model")
@@ -249,20 +232,9 @@ def compiled(tmp_path_factory):
 def run_model(folder, vref, iload):
     parameters = dict(LAW, vin_op=1.8, vout_op=1.2, amp_op=1.0, gate_op=1.25, offset=0.0)
     (folder / "card.spice").write_text(model_card("ldo_fit", parameters))
-    (folder / "test.sp").write_text(f"""* model test
-.include {folder / 'card.spice'}
-Vin vin 0 1.8
-Vref ref 0 {vref}
-Iload vout 0 {iload}
-Cload vout 0 50p
-Ndut vin 0 vout vout ref ldo_fit
-.control
-pre_osdi {folder / 'ldo_model.osdi'}
-op
-print v(vout)
-.endc
-.end
-""")
+    deck = (CASES / "model_test.sp").read_text()
+    (folder / "test.sp").write_text(deck.format(card=folder / "card.spice", vref=vref, iload=iload,
+                                                osdi=folder / "ldo_model.osdi"))
     done = subprocess.run(["ngspice", "-b", "test.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout
     return read_values(done.stdout, ["v(vout)"])["v(vout)"]

@@ -1,21 +1,18 @@
 #------------------------------------------------------------------------------
 # test_wrdata.py : reading ngspice wrdata tables
 #------------------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ldomeas.wrdata import WrdataError, read_wrdata
 
-TABLE = """ frequency v(x) v(x) i(vi) i(vi)
- 1.0e+03  1.0 -0.5  2.0e-3  0.0
- 1.0e+04  0.5 -1.0  1.0e-3 -1.0e-3
-"""
+CASES = Path(__file__).resolve().parent / "cases" / "wrdata"
 
 
-def test_pairs_become_complex(tmp_path):
-    path = tmp_path / "run.dat"
-    path.write_text(TABLE)
-    freq, vectors = read_wrdata(path)
+def test_pairs_become_complex():
+    freq, vectors = read_wrdata(CASES / "complex_pairs.dat")
 
     assert freq.tolist() == [1e3, 1e4]
     assert np.allclose(vectors["v(x)"], [1 - 0.5j, 0.5 - 1j])
@@ -27,19 +24,10 @@ def test_missing_file_fails(tmp_path):
         read_wrdata(tmp_path / "absent.dat")
 
 
-@pytest.mark.parametrize(
-    "text",
-    [
-        "",
-        " frequency v(x) v(x)\n",
-        " frequency v(x) v(x)\n 1e3 1.0 nan\n",
-        " frequency v(x) v(x)\n 1e3 1.0 oops\n",
-        " frequency v(x) v(x)\n 1e3 1.0\n",
-        " frequency v(x) v(y)\n 1e3 1.0 2.0\n",
-    ],
-)
-def test_garbled_table_fails(tmp_path, text):
-    path = tmp_path / "run.dat"
-    path.write_text(text)
+@pytest.mark.parametrize("name", [
+    "garbled_empty.dat", "garbled_header_only.dat", "garbled_nan_value.dat",
+    "garbled_word_value.dat", "garbled_short_row.dat", "garbled_unpaired_column.dat",
+])
+def test_garbled_table_fails(name):
     with pytest.raises(WrdataError):
-        read_wrdata(path)
+        read_wrdata(CASES / name)

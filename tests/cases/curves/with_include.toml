@@ -1,0 +1,7 @@
+include = "tests/cases/curves/limits.toml"
+
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.95
+temp = 85

@@ -99,7 +99,7 @@ The following table gives the worst value of each row over the corners and condi
 
 The last eight rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip and the output's peak after an overload is released. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.26 V at slow_cold, 1.6 V (swing bench).
 
-The following table lists the planted faults of signoff/ldo.toml. Each is a patch under tests/faults/ that signoff applies to a copy of the project, and each must fail its row there.
+The following table lists the planted faults of signoff/ldo.toml. Each is a patch under tests/cases/faults/ that signoff applies to a copy of the project, and each must fail its row there.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -137,7 +137,7 @@ The following table lists the cells and how they are matched.
 
 The OTA output net OUT carries 4.1 fF of wiring inside ldo_ota and 2.2 fF inside ldo_buffer (extracted), against the 0.1 pF that the loop can spare. The core's estimate of 15 fF for the wiring between the two stays in ldo_core.
 
-A planted layout fault (tests/faults/follower_in_vin_well.patch) joins the follower's n-well to the VIN well, and ldo_buffer's configuration requires LVS to refuse it.
+A planted layout fault (tests/cases/faults/follower_in_vin_well.patch) joins the follower's n-well to the VIN well, and ldo_buffer's configuration requires LVS to refuse it.
 
 ## 5 Use
 
