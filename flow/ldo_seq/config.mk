@@ -20,9 +20,12 @@ export SYNTH_HDL_FRONTEND = slang
 # ------------------------------------------------------------------------------
 # The sequencer runs from VIN (1.6 to 1.95 V, -20 to 85 C). The kit has no
 # Liberty at those temperatures, so the nearest views outside them bound it.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+# The fast view at -40 C has the shortest delays of all, so hold is repaired
+# and timed there as well.
+export CORNERS           = slow fast fastest
+export SLOW_LIB_FILES    = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES    = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FASTEST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -39,3 +42,9 @@ export PLACE_DENSITY = 0.40
 export HOLD_SLACK_MARGIN = 0.1
 export OR_SEED           = 1
 export NUM_CORES         = 2
+
+# The stock port buffer is a delay buffer (clkdlybuf4s15), too slow for the
+# analog loads. The tree gets no dummy load, whose open output would be a
+# net without parasitics.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
+export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load

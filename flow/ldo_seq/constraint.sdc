@@ -13,24 +13,40 @@ set_clock_uncertainty -setup 0.2  [get_clocks clk]
 set_clock_uncertainty -hold  0.05 [get_clocks clk]
 
 # ------------------------------------------------------------------------------
-# Port budgets
+# Asynchronous inputs
 # ------------------------------------------------------------------------------
-set input_share  0.2
-set output_share 0.2
-set inputs       [get_ports {en por_n pgood}]
-set outputs      [all_outputs]
+# en, por_n and pgood change with no relation to clk, and each passes two
+# synchroniser flops before any state sees it. Their hold and removal checks
+# are false, so the flow puts no delay cells on them. Only their wire to the
+# synchroniser is bounded, with the clock latency left out, and the zero
+# input delay just gives the paths a launch clock.
+set async_inputs [get_ports {en por_n pgood}]
+set async_bound  2.0
+
+set_input_delay -clock clk 0 $async_inputs
+set_false_path  -hold -from $async_inputs
+set_max_delay   -ignore_clock_latency $async_bound -from $async_inputs
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.02 $outputs
 
-# en, por_n and pgood change with no relation to clk, so their budgets bound
-# only the wire to the first synchroniser stage. A change inside the window
-# can leave that stage metastable, and the second stage gives it a whole
-# period to settle before any state sees it, so at worst the change is taken
-# one cycle later. The release of en and por_n is timed as recovery at both
-# stages, and the second stage still holds zero there.
-set_input_delay  -clock clk -max [expr {$input_share * $period}]  $inputs
-set_input_delay  -clock clk -min 0                                $inputs
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+# Each load is the pin's switching charge over vdd, greatest of the five
+# corners of the pinload bench (extracted core), plus 0.2 fF/um of route.
+#   pin       gates     route
+#   en_bias   20.8 fF   200 um to ldo_bias, ldo_divider and ldo_pgood
+#   en_amp    60.2 fF   250 um to ldo_ota, ldo_buffer, ldo_pass and ldo_ilim
+#   ilim[*]    1.2 fF   150 um to ldo_ilim
+# READY leaves the macro, and 50 fF is its budget.
+set output_share 0.2
+set outputs      [all_outputs]
+
+set_load 0.061 [get_ports en_bias]
+set_load 0.111 [get_ports en_amp]
+set_load 0.032 [get_ports {ilim[*]}]
+set_load 0.050 [get_ports ready]
+
 set_output_delay -clock clk -max [expr {$output_share * $period}] $outputs
 set_output_delay -clock clk -min 0                                $outputs
 

@@ -1,0 +1,2 @@
+module ldo_seq (input logic clk;
+endmodule
