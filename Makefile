@@ -11,7 +11,10 @@ SEQ_SOURCES := rtl/ldo_seq.sv rtl/ldo_seq_cosim.sv
 CONFIGS     := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim gds model wake signoff test margins mismatch crossings spectra curves flow clean
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: all cosim gds model wake signoff test margins mismatch crossings spectra curves pinload flow clean
 
 all: cosim gds model
 
@@ -27,8 +30,14 @@ $(COSIM_DIR)/ldo_seq.vvp: $(SEQ_SOURCES)
 # ----------------------------------------------------------------------------
 # Drawn core: ldo_ota, ldo_buffer and ldo_pass
 # ----------------------------------------------------------------------------
-gds:
-	$(PYTHON) layout/draw.py ldo_ota ldo_buffer ldo_pass
+GDS_DIR   := build/gds
+GDS_CELLS := ldo_ota ldo_buffer ldo_pass
+GDS_FILES := $(GDS_CELLS:%=$(GDS_DIR)/%.gds)
+
+gds: $(GDS_FILES)
+
+$(GDS_DIR)/%.gds: layout/%.py layout/draw.py
+	$(PYTHON) layout/draw.py $*
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
@@ -44,13 +53,15 @@ $(MODEL_OSDI): va/ldo_model.va
 # ----------------------------------------------------------------------------
 # Whole-circuit wake-up at the typical corner
 # ----------------------------------------------------------------------------
-wake: cosim
+# signoff/ldo.toml simulates the drawn blocks from their layout, so every
+# target that runs it needs the GDS as well as the sequencer.
+wake: cosim gds
 	$(SIGNOFF) sim signoff/ldo.toml wake --corner typical
 
 # ----------------------------------------------------------------------------
 # Sign-off of every configuration, then the project's own tests
 # ----------------------------------------------------------------------------
-signoff: cosim
+signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -66,7 +77,7 @@ CORNERS   := typical slow_cold fast_hot sf_cold fs_hot
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_rc_low ff_hot_rc_high_low ff_hot_rc_high_high tt_cold tt_hot
 
 # Saturation margins read by device name, so on the schematic only
-margins:
+margins: cosim gds
 	@mkdir -p build
 	@printf 'include = "signoff/ldo.toml"\n\n[[bench]]\nname = "margins"\ndeck = "benches/margins.sp"\n' > build/margins.toml
 	@for corner in $(CORNERS); do \
@@ -76,7 +87,7 @@ margins:
 	done
 
 # 30-sample mismatch of the reg bench at each corner
-mismatch:
+mismatch: cosim gds
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/ldo.toml reg --corner $$corner --samples 30 > build/mismatch.$$corner.log || exit 1; \
 	  systematic=$$(sed -n "s/^reg $$corner: error_pct=\([0-9.e+-]*\).*/\1/p" build/mismatch.$$corner.log); \
@@ -85,7 +96,7 @@ mismatch:
 	done
 
 # psrr, loop, step and reg where no corner of the configuration reaches
-crossings:
+crossings: cosim gds
 	@mkdir -p build
 	@{ echo 'include = "signoff/ldo.toml"'; cat benches/crossing_corners.toml; } > build/crossings.toml
 	@for corner in $(CROSSINGS); do \
@@ -102,7 +113,7 @@ CURVE_RUNS := psrr_curve:typical psrr_curve:slow_cold psrr_curve:fast_hot \
               step_curve:typical step_curve:slow_cold step_curve:fast_hot \
               wake_curve:typical pd_curve:fast_hot
 
-curves: cosim
+curves: cosim gds
 	@mkdir -p build/curves
 	@{ echo 'include = "signoff/ldo.toml"'; echo; cat benches/curves.toml; } > build/curves.toml
 	@for run in $(CURVE_RUNS); do \
@@ -116,13 +127,20 @@ curves: cosim
 
 # Long ripple spectra on the fitted model. A failed fit is recorded by the
 # spectra script, which then exits non-zero.
-spectra: model
+spectra: cosim gds model
 	@mkdir -p build/spectra
 	-$(SIGNOFF) sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot \
 	  --at iload=50u,500u --samples 0 -j 2 --out build/spectra/fit > build/spectra/fit.log
 	$(PYTHON) benches/model/spectra.py build/spectra/fit doc --command "make spectra"
 
-# Sequencer through the stock flow, with slack at the slow and fast corners
+# Charge of the sequencer's pins into the core, for the flow's output loads
+pinload: cosim gds
+	@mkdir -p build
+	@printf 'include = "signoff/ldo.toml"\n\n[[bench]]\nname = "pinload"\ndeck = "benches/pinload.sp"\n' > build/pinload.toml
+	$(SIGNOFF) sim build/pinload.toml pinload --corner $(subst $(space),$(comma),$(CORNERS)) \
+	  --samples 0 -j 2 --out build/pinload
+
+# Sequencer through the stock flow, with slack at the slow, fast and fastest corners
 flow:
 	$(PYTHON) flow/run.py
 
