@@ -68,7 +68,8 @@ The following table lists the macro's pins.
    * - READY
      - digital output
      - high once the wake sequence has ended and the output is within
-       1.4 to 1.8 % of its set value; low in power-down
+       1.4 to 1.8 % of its set value; low in power-down; at most 50 fF of
+       load
 
 Inside the macro the sequencer drives EN_BIAS, EN_AMP and ILIM<2:0> of the
 analog core, the power-on reset drives POR_N, and the power-good comparator
@@ -309,11 +310,47 @@ READY rises 2 to 3 us after PGOOD when PGOOD comes late, and stays high if
 PGOOD falls after DONE. The sequencer's self-checking testbench in Icarus
 compares it cycle by cycle with a reference model written in the bench, and a
 second run starting without any initial value checks that no output bit is
-unknown after reset (seq bench). The sequencer is hardened on sky130hd by
-the stock OpenROAD flow at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
-1.95 V) Liberty corners with a 5 % derate (flow bench). The kit has no
-Liberty between those temperatures and VIN, so the nearest views outside the
-range bound it.
+unknown after reset (seq bench). A third run drives the d_cosim wrapper
+through the node order of its deck beside the RTL and compares every output
+bit by name over four wakes. The sequencer is hardened on sky130hd by the
+stock OpenROAD flow at the slow (ss, -40 C, 1.60 V), fast (ff, 100 C,
+1.95 V) and fastest (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate
+(flow bench). The kit has no Liberty between those temperatures and VIN, so
+the nearest views outside the range bound it. EN, POR_N and PGOOD have no
+hold check and a 2 ns bound to their synchronisers. Each output is loaded
+with the switching charge of the gates it drives plus an estimate of its
+route, as the following table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Output
+     - Gates
+     - Load
+     - Route estimate
+   * - EN_BIAS
+     - 20.8 fF
+     - 61 fF
+     - 200 um to ldo_bias, ldo_divider and ldo_pgood
+   * - EN_AMP
+     - 60.2 fF
+     - 111 fF
+     - 250 um to ldo_ota, ldo_buffer, ldo_pass and ldo_ilim
+   * - ILIM0 to ILIM2
+     - 1.2 fF
+     - 32 fF
+     - 150 um to ldo_ilim
+   * - READY
+     - outside the macro
+     - 50 fF
+     - budget for the pin and its receiver
+
+The gate figures are the greatest of the five corners of the pinload bench
+(extracted core), and the route is taken at 0.2 fF/um. On this revision
+(``signoff sim signoff/ldo.toml flow``) the worst max-slew slack is 0.368 ns
+at the slow corner, and no delay cell lies between EN, POR_N or PGOOD and
+their synchronisers or drives an output.
 
 7. Limits of use
 ----------------

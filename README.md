@@ -47,7 +47,7 @@ The ports differ from the architecture plan in four places. ldo_pass has a VSS p
 
 ## 3 Results
 
-The figures of the following table come from `signoff run signoff/ldo.toml` (signoff 1.6c) on this revision, at the five corners of the configuration and over the 30 fixed-seed mismatch samples of the reg and pgood benches at typical. ldo_ota, ldo_buffer and ldo_pass ran as their extracted netlists (capacitance only), and the other blocks as schematics with junction areas and estimated wire loads. ldo_core keeps its estimates of the wiring between blocks. The run ended SIGNOFF PASS, with every binding row met (33 items of its spec check) and the three planted faults caught. The stretch row psrr_1m_stretch was missed and is printed. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
+The figures of the following table come from `signoff run signoff/ldo.toml` (signoff 1.6c) on this revision, at the five corners of the configuration and over the 30 fixed-seed mismatch samples of the reg and pgood benches at typical. ldo_ota, ldo_buffer and ldo_pass ran as their extracted netlists (capacitance only), and the other blocks as schematics with junction areas and estimated wire loads. ldo_core keeps its estimates of the wiring between blocks. The run ended SIGNOFF PASS, with every binding row met (33 items of its spec check) and the three planted faults of that revision caught. The stretch row psrr_1m_stretch was missed and is printed. The rows of the sequencer and the flow were then rerun with `signoff sim signoff/ldo.toml seq` and `signoff sim signoff/ldo.toml flow` on this revision, which adds the wrapper test, the timing exceptions of the asynchronous inputs, the fastest Liberty corner and the output loads of the analog pins, and their figures below come from those runs. The whole run has not been repeated on this revision. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
 
 The corners are the three locked ones and two of the project's own. The kit's sf and fs process files skew the lvt PMOS hardest, so they bound the output stage where ss and ff do not.
 
@@ -86,8 +86,8 @@ The following table gives the worst value of each row over the corners and condi
 | sequencer_bench | 0 failed checks | 0 of 507,486 | one run | Icarus |
 | sequencer_reset | 0 unknown bits | 0 | one run | Icarus |
 | flow_routed | 0 violations | 0 | one run | flow |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 796.3, 798.6 ns | slow, fast Liberty | flow |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.640, 0.170 ns | slow, fast Liberty | flow |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 1.411, 1.863 ns | slow, fast Liberty | flow |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.645, 0.172 ns | slow, fast Liberty | flow |
 | limit_phase_margin | at least 45 deg | 59.80 deg | sf_cold, code 0 | extracted |
 | limit_ringing | at most 10 mV | 0.017 mV | sf_cold | extracted |
 | pass_intrinsic_gain | at least 4 | 4.95 | fs_hot, 1.6 V | extracted |
@@ -96,8 +96,13 @@ The following table gives the worst value of each row over the corners and condi
 | pgood_threshold | 1 to 2 % | 1.423 to 1.800 % | sf_cold, fs_hot | extracted |
 | pgood_threshold_mismatch | 0.3 to 2.5 % | 0.995 to 2.086 % | typical, 30 samples | extracted |
 | overload_release | at most 1.3 V | 1.268 V | fs_hot, 50 uA | extracted |
+| sequencer_wrapper | 0 differing bits | 0 of 2,598 | one run | Icarus |
+| flow_hold_fastest | at least 0 ns | 0.158 ns | fastest Liberty | flow |
+| flow_slew_slow | at least 0 ns | 0.368 ns | slow Liberty | flow |
+| flow_capacitance_slow | at least 0 pF | 0.0079 pF | slow Liberty | flow |
+| flow_port_delay_cells | 0 cells | 0 | one run | flow |
 
-The last eight rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip and the output's peak after an overload is released. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.26 V at slow_cold, 1.6 V (swing bench).
+The last thirteen rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip, the output's peak after an overload is released, the d_cosim wrapper's bit order and the hardened sequencer's electrical limits. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.26 V at slow_cold, 1.6 V (swing bench).
 
 The following table lists the planted faults of signoff/ldo.toml. Each is a patch under tests/cases/faults/ that signoff applies to a copy of the project, and each must fail its row there.
 
@@ -106,6 +111,9 @@ The following table lists the planted faults of signoff/ldo.toml. Each is a patc
 | comp_cap_decade | compensation capacitor drawn 16 um square in place of 50 um, a decade low | phase_margin (18 to 30 degrees at typical) |
 | pgood_ratio_lost | power-good reference fingers drawn at the FB fingers' width, so the trip moves to VREF | pgood_threshold (0.15 % at typical) |
 | ready_on_raw_pgood | sequencer leaves SETTLE on the raw PGOOD in place of its synchronised copy | sequencer_bench (2,313 failed checks) |
+| ilim_reversed_in_wrapper | d_cosim wrapper packs ILIM<2:0> in reverse order | sequencer_wrapper (128 differing bits) |
+
+The figure of ilim_reversed_in_wrapper comes from `signoff sim signoff/ldo.toml seq` on a copy of this revision with its patch applied, and the others from the signoff run.
 
 Each drawn block also has a configuration of its own (kind analog), with the three locked corners and one row on that block alone. `signoff run` on each ended SIGNOFF PASS on this revision, with zero errors in both DRC decks, an LVS match and the block's row met on its extracted netlist. The following table gives their rows.
 
@@ -162,7 +170,8 @@ The following table lists the other make targets.
 | gds | draws the three cells into build/gds |
 | model | compiles the Verilog-A model into build/model/ldo_model.osdi with OpenVAF |
 | signoff | `signoff run` on every configuration in signoff/ |
-| flow | the sequencer through the stock OpenROAD flow on sky130hd, with route violations and slack at the slow and fast Liberty corners |
+| flow | the sequencer through the stock OpenROAD flow on sky130hd, with route violations, slack, slew and capacitance at the slow, fast and fastest Liberty corners |
+| pinload | switching charge of the sequencer's outputs into the core at the five corners, behind the flow's output loads |
 | curves | the datasheet's curves, from the curve benches of benches/curves.toml, plotted into doc/curves by doc/plot_curves.py |
 | spectra | supply ripple from 1 kHz to 100 MHz and the rectifier's ripple shapes on the fitted model, recorded in doc/spectra.rst |
 | margins | saturation margins of the OTA and follower at the five corners (schematic, since it reads device parameters) |
@@ -171,7 +180,7 @@ The following table lists the other make targets.
 
 The datasheet is doc/datasheet.rst. Its electrical table, doc/datasheet_table.rst, is written by doc/datasheet_table.py from the values of a `signoff run`.
 
-The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists, and compares the fitted model with the transistors on PSRR at 1 MHz. The sequencer's self-checking testbench and reset test are in benches/seq/, and its stock-flow script in flow/.
+The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists, and compares the fitted model with the transistors on PSRR at 1 MHz. The sequencer's self-checking testbench, reset test and wrapper test are in benches/seq/, and its stock-flow script in flow/.
 
 CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model from source, runs `signoff run` on each configuration in signoff/, prints the open items and then calls `make test`.
 
