@@ -14,6 +14,9 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 comma := ,
 space := $(empty) $(empty)
 
+# Cores for each signoff call, for example JOBS=2 on a shared machine
+JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
+
 .PHONY: all cosim gds model wake signoff test margins mismatch crossings spectra curves pinload flow clean
 
 all: cosim gds model
@@ -56,7 +59,7 @@ $(MODEL_OSDI): va/ldo_model.va
 # signoff/ldo.toml simulates the drawn blocks from their layout, so every
 # target that runs it needs the GDS as well as the sequencer.
 wake: cosim gds
-	$(SIGNOFF) sim signoff/ldo.toml wake --corner typical
+	$(SIGNOFF) sim signoff/ldo.toml wake --corner typical $(JOBS_FLAG)
 
 # ----------------------------------------------------------------------------
 # Sign-off of every configuration, then the project's own tests
@@ -64,7 +67,7 @@ wake: cosim gds
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config $(JOBS_FLAG) || exit 1; \
 	done
 
 test: cosim
@@ -82,14 +85,15 @@ margins: cosim gds
 	@printf 'include = "signoff/ldo.toml"\n\n[[bench]]\nname = "margins"\ndeck = "benches/margins.sp"\n' > build/margins.toml
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim build/margins.toml margins --corner $$corner --schematic \
-	    --at iload=50u,500u --at vdd=1.6,1.95 > build/margins.$$corner.log || exit 1; \
+	    --at iload=50u,500u --at vdd=1.6,1.95 $(JOBS_FLAG) > build/margins.$$corner.log || exit 1; \
 	  grep '^margins' build/margins.$$corner.log; \
 	done
 
 # 30-sample mismatch of the reg bench at each corner
 mismatch: cosim gds
 	@for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/ldo.toml reg --corner $$corner --samples 30 > build/mismatch.$$corner.log || exit 1; \
+	  $(SIGNOFF) sim signoff/ldo.toml reg --corner $$corner --samples 30 $(JOBS_FLAG) \
+	    > build/mismatch.$$corner.log || exit 1; \
 	  systematic=$$(sed -n "s/^reg $$corner: error_pct=\([0-9.e+-]*\).*/\1/p" build/mismatch.$$corner.log); \
 	  $(PYTHON) python/ldomeas/mismatch.py build/signoff/ldo.sim.reg/spec/reg $$corner \
 	    --systematic $$systematic || exit 1; \
@@ -101,7 +105,7 @@ crossings: cosim gds
 	@{ echo 'include = "signoff/ldo.toml"'; cat benches/crossing_corners.toml; } > build/crossings.toml
 	@for corner in $(CROSSINGS); do \
 	  for bench in reg psrr loop step; do \
-	    $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner --samples 0 \
+	    $(SIGNOFF) sim build/crossings.toml $$bench --corner $$corner --samples 0 $(JOBS_FLAG) \
 	      > build/crossings.$$corner.$$bench.log || exit 1; \
 	    grep -v '^Not a sign-off' build/crossings.$$corner.$$bench.log; \
 	  done; \
