@@ -178,6 +178,8 @@ The following table lists the other make targets.
 | mismatch | 30-sample mismatch of the reg bench at the five corners, with mean, sigma, three sigma and worst sample |
 | crossings | reg, psrr, loop and step at the crossings of the ranges that no corner covers |
 
+Every target that runs a configuration builds the sequencer and the GDS first. Those that call signoff take `JOBS=N` to limit each call to N cores (`make mismatch JOBS=2`, for example).
+
 The datasheet is doc/datasheet.rst. Its electrical table, doc/datasheet_table.rst, is written by doc/datasheet_table.py from the values of a `signoff run`.
 
 The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists, and compares the fitted model with the transistors on PSRR at 1 MHz. The sequencer's self-checking testbench, reset test and wrapper test are in benches/seq/, and its stock-flow script in flow/.
