@@ -114,12 +114,14 @@ curves: cosim
 	done
 	$(PYTHON) doc/plot_curves.py
 
-# Long ripple spectra on the fitted model. A failed fit is recorded by the
-# spectra script, which then exits non-zero.
+# Long ripple spectra on the fitted model. A fit that misses any of the
+# model bench's rows stops here, and the spectra script refuses it too, so
+# doc/ is left as it was.
 spectra: model
 	@mkdir -p build/spectra
-	-$(SIGNOFF) sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot \
-	  --at iload=50u,500u --samples 0 -j 2 --out build/spectra/fit > build/spectra/fit.log
+	$(SIGNOFF) sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot \
+	  --at iload=50u,500u --samples 0 -j 2 --out build/spectra/fit > build/spectra/fit.log \
+	  || { tail -n 20 build/spectra/fit.log; echo "spectra refused: the fit run missed a row or failed"; exit 1; }
 	$(PYTHON) benches/model/spectra.py build/spectra/fit doc --command "make spectra"
 
 # Sequencer through the stock flow, with slack at the slow and fast corners

@@ -364,21 +364,279 @@ build/model/ldo_model.osdi, which ngspice loads with ``pre_osdi``. The model
 has the pins VIN, VSS, VOUT, VSENSE and VREF. It carries the divider, the
 OTA's transconductance with its mirror and folding poles and its output
 resistance, the compensation network to VIN, the follower with its tracking
-error and the current source's lag, the pass array as a moderate-inversion law
-whose gm and ro follow the load and whose triode limit gives the dropout
-(VOUT at most VIN less I Ron), the supply paths into the OTA output and the
-output node, and the leakage-tracking load.
+error and the current source's lag, the supply paths into the OTA output and
+the output node, and the leakage-tracking load. These branches are linear
+about the operating point of the fit.
 
-Its parameters are fitted at each corner and load by the model bench, which
-simulates the blocks through the sign-off netlists (the drawn blocks
-extracted), runs the fitted model and the transistors in the frame of the
-psrr bench, and prints the difference of their PSRR at 1 MHz
-(model_agreement row). The fit holds only near the operating point of its
-corner and load: it is a small-signal model with a large-signal pass law, and
-it carries no sequencer, current limit or power-down. Long ripple spectra
-from 1 kHz to 100 MHz and the rectifier's ripple shapes are run on the model
-by ``make spectra`` and recorded in the document Supply ripple spectra of the
-regulator model.
+The pass array with its disconnect switch, and the floors of the OTA output
+and the pass gate, are large-signal, so the model holds over the load and
+into dropout. The following table gives their laws. F(x) is ln(1 + e^x), UT
+the thermal voltage, and Vsg and Vsd are taken at the array's own source,
+behind the switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Element
+     - Law
+   * - pass array
+     - I = Is [F(x)^2 - F(x - Vsd / (2 UT s))^2] [1 + lambda Vc ln(1 + Vsd / Vc)]
+       / [1 + theta 2 n UT F(x)], with x = (Vsg + eta Vsd - Vth) / (2 n UT).
+       The second term takes the array from saturation into triode, so gm,
+       ro and the dropout resistance all follow Vsg and the load.
+   * - disconnect switch
+     - R = R0 F((VINop - Vsw) / 50 mV) / F((VIN - Vsw) / 50 mV), in series
+       with the array, since its gate sits at VSS
+   * - OTA output
+     - pushed up by Gk Vk F(d / Vk) + 10 mS x 2 mV x F(d / 2 mV), with d the
+       floor less the output and the floor Vf0 + kf (VIN - VINop); the part
+       that the small-signal branches already carry at the operating point
+       is taken off
+   * - pass gate
+     - the same hold of 10 mS over 2 mV at its own floor, which also follows
+       VIN
+
+Every parameter comes from block simulations at the same corner, made by the
+model bench through the sign-off netlists (the drawn blocks extracted), and
+none from the closed-loop PSRR or loop gain. The bench reads the blocks'
+short-circuit admittances at the load and the pass block's at a second load
+(150 uA, or 400 uA for a fit near 150 uA), sweeps the load from 25 uA to 1 mA,
+and lowers the rail at the load from 1.6 V (or the corner's vdd where lower)
+to 1.1 V, once with VREF held and once with VREF out of reach. The law passes
+exactly through the array's current, gm and gds at the operating point and
+is fitted to the second load and the three sweeps. The switch's change with
+VIN is the part of the array's VIN-only current that scales with
+(gm + gds) I between the two loads. The floors come from the sweep with VREF
+out of reach, lowered where the OTA swings below them with its input nearer
+balance, and the OTA's knee from the sweep with VREF held, where its input is
+within 0.1 V of balance. Points at which the output has fallen below half its
+set value are left out of every fit. Nothing in the fit bounds the gate's
+tracking of VIN or the law's shape over the load, so a gate driven beyond VIN
+or a changed light-load array is taken in by refitting.
+
+The bench runs the fitted card and the transistors in the frame of the psrr
+bench, at the fit, at the other load (50 uA for a 500 uA card and back) and
+with the rail lowered until the input pin reads 1.30 V and 1.25 V. The
+following table lists the rows that hold the model and its fit. The first is
+the specification's, the others are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 52 18
+
+   * - Row
+     - Figure
+     - Limit
+   * - model_agreement
+     - PSRR at 1 MHz, model against transistors
+     - at most 3 dB
+   * - model_agreement_1m_to_10m
+     - largest PSRR distance from 1 to 10 MHz
+     - at most 3 dB
+   * - model_agreement_off_fit
+     - PSRR at 1 MHz, card run at the other load
+     - at most 3 dB
+   * - model_fit_ota_supply
+     - largest misfit of the OTA output's supply current
+     - at most 30 %
+   * - model_fit_pass_load
+     - rms misfit of the pass current along the load sweep
+     - at most 8 %
+   * - model_fit_pass_second_load
+     - misfit of gm or gds at the second load
+     - at most 6 %
+   * - model_fit_pass_dropout
+     - rms misfit of the pass current with the rail lowered
+     - at most 12 %
+   * - model_fit_switch
+     - misfit of the switch term, over the array's gds
+     - at most 0.5 %
+   * - model_fit_pass_feed
+     - largest misfit of the rest of the VIN-only current, over gds
+     - at most 4 %
+   * - model_fit_ota_knee
+     - rms misfit of the OTA output's knee
+     - at most 25 %
+
+The following table gives the agreement figures of
+``signoff sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at iload=50u,500u --samples 0``
+on this revision, with ldo_ota, ldo_buffer and ldo_pass extracted and the
+other blocks as schematics. PSRR is in dB at 1 MHz, and the distances are in
+dB. Every row of the model bench was met at every point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 16 14
+
+   * - Corner
+     - Load
+     - Model
+     - Transistors
+     - Distance
+     - Largest, 1 to 10 MHz
+     - Other load
+   * - typical
+     - 50 uA
+     - 15.88
+     - 15.88
+     - 0.002
+     - 0.88
+     - 0.97
+   * - typical
+     - 500 uA
+     - 14.98
+     - 14.96
+     - 0.015
+     - 0.43
+     - 0.45
+   * - slow_cold
+     - 50 uA
+     - 14.68
+     - 14.68
+     - 0.007
+     - 1.30
+     - 0.79
+   * - slow_cold
+     - 500 uA
+     - 12.80
+     - 12.78
+     - 0.017
+     - 0.47
+     - 0.15
+   * - fast_hot
+     - 50 uA
+     - 22.16
+     - 22.19
+     - 0.029
+     - 0.51
+     - 0.59
+   * - fast_hot
+     - 500 uA
+     - 17.84
+     - 17.83
+     - 0.006
+     - 0.41
+     - 0.07
+   * - sf_cold
+     - 50 uA
+     - 14.24
+     - 14.24
+     - 0.005
+     - 0.50
+     - 0.68
+   * - sf_cold
+     - 500 uA
+     - 12.28
+     - 12.27
+     - 0.016
+     - 0.08
+     - 0.34
+   * - fs_hot
+     - 50 uA
+     - 27.42
+     - 27.43
+     - 0.011
+     - 1.11
+     - 0.52
+   * - fs_hot
+     - 500 uA
+     - 20.57
+     - 20.53
+     - 0.042
+     - 0.62
+     - 0.62
+
+The following table gives the output in V and PSRR at 1 MHz in dB of the
+same run with the rail lowered until the input pin reads 1.30 V and 1.25 V,
+model first and transistors second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 18 18 18 18
+
+   * - Corner
+     - Load
+     - VOUT at 1.30 V
+     - PSRR at 1.30 V
+     - VOUT at 1.25 V
+     - PSRR at 1.25 V
+   * - typical
+     - 50 uA
+     - 1.2007 / 1.2011
+     - 5.9 / 6.4
+     - 1.2005 / 1.2026
+     - 2.3 / 2.3
+   * - typical
+     - 500 uA
+     - 1.1993 / 1.1988
+     - 1.0 / 1.0
+     - 1.1695 / 1.1667
+     - -0.5 / -0.5
+   * - slow_cold
+     - 50 uA
+     - 1.1997 / 1.2020
+     - 6.8 / 7.1
+     - 1.1944 / 1.1945
+     - 2.0 / 1.4
+   * - slow_cold
+     - 500 uA
+     - 0.9551 / 0.9376
+     - -13.2 / -13.4
+     - 0.4113 / 0.4049
+     - -19.5 / -18.1
+   * - fast_hot
+     - 50 uA
+     - 1.2020 / 1.2007
+     - 3.7 / 3.5
+     - 1.2011 / 1.2004
+     - 1.1 / 1.0
+   * - fast_hot
+     - 500 uA
+     - 1.2004 / 1.1990
+     - 0.8 / 0.9
+     - 1.1836 / 1.1822
+     - 0.0 / 0.0
+   * - sf_cold
+     - 50 uA
+     - 1.1816 / 1.1803
+     - 1.2 / 1.9
+     - 1.1023 / 1.0972
+     - -4.5 / -2.8
+   * - sf_cold
+     - 500 uA
+     - -0.0091 / -0.1481
+     - -19.8 / -19.3
+     - -0.8070 / -0.3912
+     - -20.4 / -8.0
+   * - fs_hot
+     - 50 uA
+     - 1.2009 / 1.1998
+     - 2.6 / 2.3
+     - 1.1982 / 1.1988
+     - 0.7 / 0.7
+   * - fs_hot
+     - 500 uA
+     - 1.1952 / 1.1974
+     - 0.7 / 0.7
+     - 1.1726 / 1.1713
+     - 0.0 / -0.1
+
+At 0.5 mA and slow_cold or sf_cold the pass gate's floor leaves too little
+Vsg, so the transistors have fallen out of regulation at 1.30 V already and
+the output rests on the array's saturation current. The output then moves by
+hundreds of millivolts for a few percent of current. At slow_cold the model
+places the fall within 18 mV. At sf_cold the ideal load sink drives the
+output below ground, and the model is 0.14 V off at 1.30 V and 0.42 V off at
+1.25 V. No row judges the points with the rail lowered.
+
+The fit holds near its own corner and over the load, down to the VIN at
+which the output falls out of regulation. It carries no sequencer, current
+limit or power-down. Long ripple spectra from 1 kHz to 100 MHz and the
+rectifier's ripple shapes are run on the model by ``make spectra`` and
+recorded in the document Supply ripple spectra of the regulator model.
+``make spectra`` writes nothing when any card of its fit run misses one of
+the rows above.
 
 9. Layout
 ---------

@@ -10,8 +10,8 @@ import pytest
 
 from ldomeas.model import (BOLTZMANN_OVER_CHARGE, PORTS, ModelError, amplifier_shape, bench_frame, error_db,
                            fit_amplifier, fit_compensation, fit_conductance, fit_miller, fit_model, fit_one_pole,
-                           fit_pass_law, fit_rational, fit_source, high_pass, model_card, pass_current,
-                           rational_response, read_table, read_values, split_core)
+                           fit_rational, fit_source, high_pass, model_card, pass_current, rational_response,
+                           read_table, read_values, split_core)
 from ldomeas.spectra import SpectraError, worst_in_band
 
 FREQ = np.logspace(3, 8, 51)
@@ -88,41 +88,6 @@ def test_rational_fourth_order():
 
     assert np.allclose(rational_response(FREQ, *found[:4], 1e6), y, rtol=1e-3, atol=1e-3 * np.abs(y).max())
     assert found[4] < 1e-3
-
-
-# pass law
-LAW = {"i_spec": 4e-5, "v_th": 0.3, "slope": 1.6, "dibl": 0.08, "ron": 60.0}
-
-
-def test_pass_law_round_trip():
-    thermal = BOLTZMANN_OVER_CHARGE * 300.15
-    vsg, vsd, step = 0.55, 0.6, 1e-5
-    current = float(pass_current(vsg, vsd, LAW, thermal))
-    gm = float(pass_current(vsg + step, vsd, LAW, thermal) - pass_current(vsg - step, vsd, LAW, thermal)) / (2 * step)
-    gds = float(pass_current(vsg, vsd + step, LAW, thermal) - pass_current(vsg, vsd - step, LAW, thermal)) / (2 * step)
-    sweep_vsg = np.linspace(0.4, 0.75, 12)
-    sweep = {"vsg": sweep_vsg, "vsd": np.full(12, vsd), "current": pass_current(sweep_vsg, vsd, LAW, thermal)}
-    point = {"current": current, "gm": gm, "gds": gds, "vsg": vsg, "vsd": vsd}
-    law, misfit = fit_pass_law(point, sweep, LAW["ron"], 27)
-
-    assert law["slope"] == pytest.approx(1.6, abs=0.02)
-    assert law["dibl"] == pytest.approx(0.08, rel=0.01)
-    assert misfit < 0.01
-    assert float(pass_current(vsg, vsd, law, thermal)) == pytest.approx(current, rel=1e-3)
-
-
-def test_pass_law_dropout_holds_vout_below_vin_less_i_ron():
-    thermal = BOLTZMANN_OVER_CHARGE * 300.15
-    current = float(pass_current(1.6, 0.02, LAW, thermal))
-
-    assert 0.02 / LAW["ron"] * 0.99 < current <= 0.02 / LAW["ron"]
-
-
-def test_pass_law_refuses_a_ron_too_high_for_the_current():
-    point = {"current": 5e-4, "gm": 4e-3, "gds": 3e-4, "vsg": 0.5, "vsd": 0.6}
-    sweep = {"vsg": np.linspace(0.4, 0.6, 5), "vsd": np.full(5, 0.6), "current": np.linspace(1e-4, 1e-3, 5)}
-    with pytest.raises(ModelError):
-        fit_pass_law(point, sweep, 2000.0, 27)
 
 
 # worst and agreement, both orders
@@ -246,8 +211,14 @@ def compiled(tmp_path_factory):
     return folder
 
 
+# a law near the fit at typical, 0.5 mA, and floors for the saturated loop
+LAW = {"i_spec": 7e-5, "v_th": 0.33, "slope": 1.8, "dibl": 0.06, "clm": 0.7, "v_clm": 0.25, "theta": 0.1,
+       "soft": 1.5, "r_switch": 10.0, "v_switch": 1.0}
+FLOORS = {"amp_floor": 0.05, "knee_g": 5e-5, "knee_v": 0.03, "gate_floor": 0.45}
+
+
 def run_model(folder, vref, iload):
-    parameters = dict(LAW, vin_op=1.8, vout_op=1.2, amp_op=1.0, gate_op=1.25, offset=0.0)
+    parameters = dict(LAW, **FLOORS, vin_op=1.8, vout_op=1.2, amp_op=1.0, gate_op=1.25, offset=0.0)
     (folder / "card.spice").write_text(model_card("ldo_fit", parameters))
     (folder / "test.sp").write_text(f"""* model test
 .include {folder / 'card.spice'}
@@ -272,10 +243,19 @@ def test_model_regulates_at_twice_the_reference(compiled):
     assert run_model(compiled, 0.6, 5e-4) == pytest.approx(1.2, abs=2e-3)
 
 
-def test_model_dropout_is_vin_less_i_ron(compiled):
-    vout = run_model(compiled, 1.0, 5e-4)
-    drop = 1.8 - vout
+def test_model_dropout_follows_the_law_at_the_gate_floor(compiled):
+    # Out of reach, the OTA sits at its floor and the gate at 0.45 V. The
+    # array then carries the load and the divider's 4 uA in triode.
+    law = dict(LAW, vin_op=1.8)
+    thermal = BOLTZMANN_OVER_CHARGE * 300.15
+    low, high = 1.0, 1.8
+    for _ in range(60):
+        vout = (low + high) / 2
+        if float(pass_current(1.8 - 0.451, 1.8 - vout, 1.8, law, thermal)) > 5e-4 + vout / 300e3:
+            low = vout
+        else:
+            high = vout
+    found = run_model(compiled, 1.0, 5e-4)
 
-    # the divider's 4 uA rides on the load
-    assert drop == pytest.approx(5.04e-4 * LAW["ron"], rel=0.05)
-    assert math.isfinite(vout)
+    assert 1.8 - found == pytest.approx(1.8 - vout, rel=0.01)
+    assert math.isfinite(found)

@@ -5,14 +5,15 @@
 `include "disciplines.vams"
 
 // Every branch is linear about the operating point of its fit, except the
-// pass device, whose law sets gm and ro against load current and whose
-// triode limit sets the dropout. The fit writes every parameter.
+// pass array with its switch, whose law holds over load and into dropout,
+// and the floors of the OTA output and the pass gate. The fit writes every
+// parameter.
 
 module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     inout VIN, VSS, VOUT, VSENSE, VREF;
     electrical VIN, VSS, VOUT, VSENSE, VREF;
     electrical fb, well, fold, mirror, amp, mid, gate, miller, bias_low, bias_high, sink_gate;
-    electrical track1, track2, track3, track4, feed1, feed2;
+    electrical track1, track2, track3, track4, feed1, feed2, source;
 
     //--------------------------------------------------------------------------
     // parameters
@@ -81,17 +82,31 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     parameter real gm_bias_high = 0;                     // S, the same, fast part
     parameter real f_bias_high  = 10e6   from (0:inf);   // Hz
 
-    // pass array
-    parameter real i_spec       = 1e-3   from (0:inf);   // A, specific current of the law
-    parameter real v_th         = 0.5;                   // V, threshold
-    parameter real slope        = 1.3    from [1:inf);   // subthreshold slope factor
+    // pass array: forward less reverse inversion charge, squared
+    parameter real i_spec       = 1e-4   from (0:inf);   // A, specific current of the law
+    parameter real v_th         = 0.3;                   // V, threshold
+    parameter real slope        = 1.6    from [1:inf);   // subthreshold slope factor
     parameter real dibl         = 0.05   from [0:inf);   // V/V, drain voltage added to the drive
-    parameter real ron          = 300    from (0:inf);   // ohm, fully on, dropout
+    parameter real clm          = 0      from [0:inf);   // 1/V, length modulation near Vsd = 0
+    parameter real v_clm        = 1      from (0:inf);   // V, Vsd over which it halves
+    parameter real theta        = 0      from [0:inf);   // 1/V, mobility loss with overdrive
+    parameter real soft         = 1      from (0:inf);   // width of the onset of saturation
+    parameter real r_switch     = 10     from (0:inf);   // ohm, disconnect switch at vin_op
+    parameter real v_switch     = 1      from (-inf:inf); // V, VIN at which the switch turns off
     parameter real c_drain      = 0;                     // F, VOUT to VSS in the array
 
-    // VIN-only current out of VOUT beside the law: the disconnect switch,
-    // whose gate sits at VSS, and the leakage-tracking sink, whose mirror
-    // lags VIN; a second-order rational function of s / (2 pi 1 MHz)
+    // floors with the loop saturated: the OTA output with its soft knee
+    // above the floor, and the pass gate
+    parameter real amp_floor    = -1;                    // V, OTA output floor at vin_op
+    parameter real amp_floor_line = 0;                   // V/V, its change with VIN
+    parameter real knee_g       = 0      from [0:inf);   // S, knee conductance at the floor
+    parameter real knee_v       = 0.03   from (0:inf);   // V, knee width
+    parameter real gate_floor   = -1;                    // V, pass gate floor at vin_op
+    parameter real gate_floor_line = 0;                  // V/V
+
+    // VIN-only current out of VOUT beside the law and its switch, mostly
+    // the leakage-tracking sink, whose mirror lags VIN; a second-order
+    // rational function of s / (2 pi 1 MHz)
     parameter real g_feed       = 0;                     // S
     parameter real c_feed       = 0;                     // F
     parameter real feed_a0      = 1;
@@ -114,7 +129,57 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     localparam real g_unit = 1e-3;
     localparam real w_scale = `M_TWO_PI * 1e6;
 
-    real vsg, vsd, drive, soft, i_sat, i_pass;
+    // hard hold at a floor, and the switch's turn-off knee
+    localparam real g_hold = 1e-2;
+    localparam real v_hold = 2e-3;
+    localparam real switch_knee = 0.05;
+
+    real r_on_switch, distance;
+
+    //--------------------------------------------------------------------------
+    // functions
+    //--------------------------------------------------------------------------
+    analog function real softplus;
+        input x;
+        real x;
+        softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+    endfunction
+
+    analog function real logistic;
+        input x;
+        real x;
+        logistic = 0.5 * (1 + tanh(0.5 * x));
+    endfunction
+
+    // Array current at the array's own source, gate and drain voltages
+    analog function real channel;
+        input vsg, vsd, i_spec, v_th, slope, dibl, clm, v_clm, theta, soft, thermal;
+        real vsg, vsd, i_spec, v_th, slope, dibl, clm, v_clm, theta, soft, thermal;
+        real knee, over, forward, reverse, modulation;
+        begin
+            knee       = 2 * slope * thermal;
+            over       = (vsg + dibl * vsd - v_th) / knee;
+            forward    = softplus(over);
+            reverse    = softplus(over - vsd / (2 * thermal * soft));
+            modulation = 1 + clm * v_clm * ln(1 + sqrt(vsd * vsd + 1e-6) / v_clm);
+            channel    = i_spec * (forward * forward - reverse * reverse) * modulation / (1 + theta * knee * forward);
+        end
+    endfunction
+
+    // Current into a node held at a floor, distance being the floor less the
+    // node: soft knee and hard hold, less their tangent at the operating
+    // point, which the small-signal branches already carry.
+    analog function real floor_current;
+        input distance, conductance, knee, distance_op, g_hold, v_hold;
+        real distance, conductance, knee, distance_op, g_hold, v_hold;
+        real total, total_op, tangent;
+        begin
+            total    = conductance * knee * softplus(distance / knee) + g_hold * v_hold * softplus(distance / v_hold);
+            total_op = conductance * knee * softplus(distance_op / knee) + g_hold * v_hold * softplus(distance_op / v_hold);
+            tangent  = conductance * logistic(distance_op / knee) + g_hold * logistic(distance_op / v_hold);
+            floor_current = total - total_op - tangent * (distance - distance_op);
+        end
+    endfunction
 
     analog begin
         //----------------------------------------------------------------------
@@ -175,6 +240,10 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
         I(amp, VSS) <+ g_limit * (V(gate, VIN) - (gate_op - vin_op))
                      + g_limit_drain * (V(VOUT, VIN) - (vout_op - vin_op));
 
+        // OTA output floor, referred to VSS
+        distance = amp_floor + amp_floor_line * (V(VIN, VSS) - vin_op) - V(amp, VSS);
+        I(amp, VSS) <+ -floor_current(distance, knee_g, knee_v, amp_floor - amp_op, g_hold, v_hold);
+
         //----------------------------------------------------------------------
         // follower, source on the pass gate
         //----------------------------------------------------------------------
@@ -202,24 +271,27 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
                            + g_unit / (`M_TWO_PI * f_bias_high) * ddt(V(bias_high, VSS) - V(VIN, VSS));
         I(VIN, gate) <+ gm_bias_low * V(bias_low, VSS) + gm_bias_high * V(bias_high, VSS);
 
+        // pass gate floor
+        distance = gate_floor + gate_floor_line * (V(VIN, VSS) - vin_op) - V(gate, VSS);
+        I(gate, VSS) <+ -floor_current(distance, 0, knee_v, gate_floor - gate_op, g_hold, v_hold);
+
         //----------------------------------------------------------------------
         // pass array
         //----------------------------------------------------------------------
-        // Moderate-inversion law in which the drain lowers the threshold, so
-        // gm ro is 1 / dibl at every current. The triode limit holds VOUT at
-        // or below VIN less I ron.
-        vsg    = V(VIN, gate);
-        vsd    = V(VIN, VOUT);
-        drive  = (vsg + dibl * vsd - v_th) / (2 * slope * $vt);
-        soft   = ln(1 + limexp(drive));
-        i_sat  = i_spec * soft * soft + 1e-15;
-        i_pass = i_sat * tanh(vsd / (ron * i_sat));
-        I(VIN, VOUT) <+ i_pass;
+        // The switch's gate sits at VSS, so it conducts more as VIN rises.
+        r_on_switch = r_switch * softplus((vin_op - v_switch) / switch_knee)
+                      / softplus((V(VIN, VSS) - v_switch) / switch_knee);
+        I(VIN, source) <+ V(VIN, source) / r_on_switch;
+
+        // The array follows one law from weak inversion into triode, so gm,
+        // ro and the dropout all come from it.
+        I(source, VOUT) <+ channel(V(source, gate), V(source, VOUT), i_spec, v_th, slope, dibl,
+                                   clm, v_clm, theta, soft, $vt);
 
         // drain capacitance
         I(VOUT, VSS) <+ c_drain * ddt(V(VOUT, VSS));
 
-        // switch and sink, driven by VIN alone
+        // sink, driven by VIN alone
         I(feed1, VSS) <+ g_unit * (ddt(V(feed1, VSS)) / w_scale - V(feed2, VSS));
         I(feed2, VSS) <+ g_unit * (ddt(V(feed2, VSS)) / w_scale + feed_a0 * V(feed1, VSS)
                                    + feed_a1 * V(feed2, VSS) - (V(VIN, VSS) - vin_op));

@@ -31,10 +31,18 @@ alter @RAIL@ acmag=0
 dc @LOAD@ @SWEEP@
 wrdata sweep.dat @SWEEP_VECTORS@
 
-* dropout: a reference the output can't reach
-alter @LOAD@ dc=@ILOAD@
-alter @REFERENCE@ dc=@DROPOUT_VREF@
+* pass block at a second load
+alter @LOAD@ dc=@SECOND_LOAD@
 op
-@DROPOUT@
+@SECOND_POINT@
+@SECOND_COLUMNS@
+
+* rail lowered at the load, the reference held and then out of reach
+alter @LOAD@ dc=@ILOAD@
+dc @RAIL@ @LINE@
+wrdata line.dat @LINE_VECTORS@
+alter @REFERENCE@ dc=@DROPOUT_VREF@
+dc @RAIL@ @FLOOR@
+wrdata floor.dat @LINE_VECTORS@
 .endc
 .end

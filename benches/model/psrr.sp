@@ -7,9 +7,14 @@
 @LOAD_MODEL@
 set wr_singlescale
 set wr_vecnames
-save v(@VIN@) v(@VOUT@)
+option numdgt=10
+save v(@VIN@) v(@VOUT@) v(@RAIL@)
+@SETUP@
 op
-ac dec 10 1k 100meg
-wrdata psrr.dat v(@VIN@) v(@VOUT@)
+let point_vin = v(@VIN@)
+let point_vout = v(@VOUT@)
+print point_vin point_vout
+ac dec 20 1k 100meg
+wrdata @OUTPUT@ v(@VIN@) v(@VOUT@)
 .endc
 .end

@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT / "python"))
 import numpy as np  # noqa: E402
 
 from ldomeas.loop import LoopError, gain_db_at, margins, tian_loop_gain  # noqa: E402
-from ldomeas.model import (PORTS, ModelError, bench_frame, core_cells, error_db, fit_model,  # noqa: E402
-                           model_card, read_table, read_values, split_core, subckt)
+from ldomeas.model import (PORTS, SECOND_PORTS, ModelError, bench_frame, core_cells, error_db,  # noqa: E402
+                           fit_model, follow_rail, model_card, psrr_db, quantity, read_table, read_values,
+                           split_core, subckt, worst_deviation)
 from ldomeas.wrdata import WrdataError, read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -42,8 +43,17 @@ SIMULATOR_FAILURE = re.compile(
     r"too (few|many) parameters",
     re.IGNORECASE | re.MULTILINE)
 
+# pass law along the load, and the rail lowered at the load (V): from the
+# top, or vdd where lower, to the bottom
+LOAD_SWEEP = "25u 1m 75u"
+LINE = {"top": 1.6, "bottom": 1.1, "step": 0.025}
+FLOOR = {"bottom": 1.1, "step": 0.1}
 
-DROPOUT = ("vin", "vout", "i_pass", "i_sink")
+SECOND_POINT = ("vin", "gate", "vout", "i_pass", "i_sink")
+
+# input pin voltages of the dropout comparison, and the agreement band
+DROPOUT_VIN = (1.30, 1.25)
+BAND = (1e6, 1e7)
 
 
 class BenchError(RuntimeError):
@@ -116,6 +126,23 @@ def model_instance(pins):
     return "Ndut " + " ".join(pins[port] for port in ("VIN", "VSS", "VOUT", "VSENSE", "VREF")) + " ldo_fit"
 
 
+def second_load(iload):
+    """A load for the pass block's second admittances, well away from the fit's own."""
+    return "400u" if 100e-6 < quantity(iload) < 225e-6 else "150u"
+
+
+def off_fit_load(iload):
+    """The load at which a card is run away from its fit."""
+    return "50u" if quantity(iload) >= 150e-6 else "500u"
+
+
+def sweep_range(top, bottom, step):
+    top = round(top / step) * step
+    if top <= bottom:
+        raise BenchError(f"the rail sweep from {top:g} V does not reach above {bottom:g} V")
+    return f"{top:.4g} {bottom:.4g} {-step:.4g}"
+
+
 def blocks_deck(paths, defined, iload, vdd):
     cells = Path(paths["netlist"]).read_text()
     core, _ = split_core(CORE.read_text(), cells, SPLITS)
@@ -130,6 +157,7 @@ def blocks_deck(paths, defined, iload, vdd):
     nodes = [f"p_{port.lower()}" if port.lower() in JOINS else pins[port] for port in probe if port in pins]
     nodes += [f"p_{port.lower()}" for port in probe if port not in pins]
     lines[index] = f"{name} {' '.join(nodes)} ldo_core_probe"
+    lines = follow_rail(lines, "Vrail")
 
     ports = []
     for port, (pin, partner) in JOINS.items():
@@ -152,22 +180,29 @@ def blocks_deck(paths, defined, iload, vdd):
               "i_pass": "i(lj_vout_pass)", "i_sink": "i(vm_vss_pass)", "i_vout": "i(lj_vout)", "i_vin": "i(lj_vin)"}
     operating = [f"let op_{key} = {vector}" for key, vector in probes.items()]
     operating.append("print " + " ".join(f"op_{key}" for key in probes))
+    second = [f"let second_{key} = {probes[key]}" for key in SECOND_POINT]
+    second.append("print " + " ".join(f"second_{key}" for key in SECOND_POINT))
 
-    columns = []
-    for port in JOINS:
-        columns += [f"alter vp_{other} acmag={int(other == port)}" for other in JOINS]
-        columns += ["ac dec 10 1k 100meg",
-                    f"wrdata col_{port}.dat " + " ".join(f"i(vp_{other})" for other in JOINS) + f" i(vm_vss_pass) {fb}"]
-
-    dropout = [f"let dropout_{key} = {probes[key]}" for key in DROPOUT]
-    dropout.append("print " + " ".join(f"dropout_{key}" for key in DROPOUT))
+    def columns(ports, prefix):
+        lines = []
+        for port in ports:
+            lines += [f"alter vp_{other} acmag={int(other == port)}" for other in JOINS]
+            lines += ["ac dec 10 1k 100meg",
+                      f"wrdata {prefix}_{port}.dat " + " ".join(f"i(vp_{other})" for other in JOINS)
+                      + f" i(vm_vss_pass) {fb}"]
+        return lines
 
     deck = fill("blocks.sp", {
         "HEADER": paths["header"], "NETLIST": paths["netlist"], "CORE": str(paths["folder"] / "core_probe.spice"),
         "FRAME": "\n".join(lines), "PORTS": "\n".join(ports), "OPERATING_POINT": "\n".join(operating),
-        "RAIL": "vrail", "COLUMNS": "\n".join(columns), "LOAD": "iload", "SWEEP": "25u 1m 50u",
+        "RAIL": "vrail", "COLUMNS": "\n".join(columns(JOINS, "col")), "LOAD": "iload", "SWEEP": LOAD_SWEEP,
         "SWEEP_VECTORS": "v(p_vin) v(p_gate) v(p_vout) i(lj_vout_pass) i(vm_vss_pass)", "ILOAD": iload,
-        "REFERENCE": "vref", "DROPOUT_VREF": f"{vdd / 2 + 0.1:.4g}", "DROPOUT": "\n".join(dropout),
+        "SECOND_LOAD": second_load(iload), "SECOND_POINT": "\n".join(second),
+        "SECOND_COLUMNS": "\n".join(columns(SECOND_PORTS, "second")),
+        "LINE": sweep_range(min(vdd, LINE["top"]), LINE["bottom"], LINE["step"]),
+        "FLOOR": sweep_range(vdd, FLOOR["bottom"], FLOOR["step"]),
+        "LINE_VECTORS": f"v(p_vin) v(p_gate) v(p_vout) v(p_out) {fb} v({pins['VREF']}) i(lj_vout_pass) i(vm_vss_pass)",
+        "REFERENCE": "vref", "DROPOUT_VREF": f"{vdd / 2 + 0.1:.4g}",
     })
     return deck, list(probes)
 
@@ -186,9 +221,24 @@ def frame_deck(bench, paths, defined, model):
     return lines, pins, fields
 
 
-def psrr_deck(paths, defined, model):
-    _, pins, fields = frame_deck(PSRR_BENCH, paths, defined, model)
-    return fill("psrr.sp", {**fields, "VIN": pins["VIN"], "VOUT": pins["VOUT"]})
+def psrr_deck(paths, defined, model, output, load=None, vin=None):
+    """The psrr bench's frame, at another load or with the rail lowered until
+    the input pin reads vin."""
+    lines, pins, fields = frame_deck(PSRR_BENCH, paths, defined, model)
+    rail = element(lines, "Vrail")
+    setup = []
+    if load is not None:
+        element(lines, "Iload")
+        setup.append(f"alter iload dc={load}")
+    if vin is not None:
+        # The input current drops a little over the source resistance, so the
+        # rail is raised by the pin's shortfall twice.
+        setup += [f"alter vrail dc={vin:.4f}"]
+        for _ in range(2):
+            setup += ["op", f"let rail_next = v({rail[1]}) + {vin:.4f} - v({pins['VIN']})", "alter vrail dc=rail_next"]
+    fields["FRAME"] = "\n".join(follow_rail(lines, "Vrail"))
+    return fill("psrr.sp", {**fields, "VIN": pins["VIN"], "VOUT": pins["VOUT"], "RAIL": rail[1],
+                            "SETUP": "\n".join(setup), "OUTPUT": output})
 
 
 def loop_deck(paths, defined, model):
@@ -196,33 +246,51 @@ def loop_deck(paths, defined, model):
     vi, ii = element(lines, "Vi"), element(lines, "Ii")
     return fill("loop.sp", {**fields, "X": vi[1], "Y": vi[2], "VI": vi[0].lower(), "II": ii[0].lower()})
 
+
 def read_blocks(folder, log, probes):
-    values = read_values(log, [f"op_{key}" for key in probes] + [f"dropout_{key}" for key in DROPOUT])
+    values = read_values(log, [f"op_{key}" for key in probes] + [f"second_{key}" for key in SECOND_POINT])
     op = {key: values[f"op_{key}"] for key in probes}
-    dropout = {key: values[f"dropout_{key}"] for key in ("vin", "vout")}
-    dropout["current"] = values["dropout_i_pass"] + values["dropout_i_sink"]
+    second = {"op": {key: values[f"second_{key}"] for key in SECOND_POINT}, "y": {}}
 
     y, fb, freq = {}, {}, None
-    for column in PORTS:
-        scale, vectors = read_wrdata(folder / f"col_{column}.dat")
-        if freq is not None and (scale.shape != freq.shape or not np.allclose(scale, freq)):
-            raise ModelError(f"col_{column}.dat has other frequencies")
-        freq = scale
-        for row in PORTS:
-            y[row, column] = -vectors[f"i(vp_{row})"]
-        y["sink", column] = vectors["i(vm_vss_pass)"]
-        fb[column] = next(value for name, value in vectors.items() if name.endswith(".fb)"))
+    for prefix, ports in (("col", PORTS), ("second", SECOND_PORTS)):
+        for column in ports:
+            scale, vectors = read_wrdata(folder / f"{prefix}_{column}.dat")
+            if freq is not None and (scale.shape != freq.shape or not np.allclose(scale, freq)):
+                raise ModelError(f"{prefix}_{column}.dat has other frequencies")
+            freq = scale
+            target = y if prefix == "col" else second["y"]
+            for row in PORTS:
+                target[row, column] = -vectors[f"i(vp_{row})"]
+            target["sink", column] = vectors["i(vm_vss_pass)"]
+            if prefix == "col":
+                fb[column] = next(value for name, value in vectors.items() if name.endswith(".fb)"))
 
-    _, sweep = read_table(folder / "sweep.dat")
-    sweep = {"vsg": sweep["v(p_vin)"] - sweep["v(p_gate)"], "vsd": sweep["v(p_vin)"] - sweep["v(p_vout)"],
-             "current": sweep["i(lj_vout_pass)"] + sweep["i(vm_vss_pass)"]}
-    return freq, y, fb, op, sweep, dropout
+    sweeps = {}
+    _, table = read_table(folder / "sweep.dat")
+    sweeps["load"] = {"vin": table["v(p_vin)"], "gate": table["v(p_gate)"], "vout": table["v(p_vout)"],
+                      "current": table["i(lj_vout_pass)"] + table["i(vm_vss_pass)"]}
+    for name in ("line", "floor"):
+        _, table = read_table(folder / f"{name}.dat")
+        fb_name = next(key for key in table if key.endswith(".fb)"))
+        ref_name = next(key for key in table if key.startswith("v(") and key not in
+                        ("v(p_vin)", "v(p_gate)", "v(p_vout)", "v(p_out)", fb_name))
+        sweeps[name] = {"vin": table["v(p_vin)"], "gate": table["v(p_gate)"], "vout": table["v(p_vout)"],
+                        "amp": table["v(p_out)"], "fb": table[fb_name], "ref": table[ref_name],
+                        "current": table["i(lj_vout_pass)"] + table["i(vm_vss_pass)"]}
+    return freq, y, fb, op, second, sweeps
 
 
-def read_psrr(folder, vin, vout):
-    freq, vectors = read_wrdata(folder / "psrr.dat")
-    ratio = vectors[f"v({vin})"] / vectors[f"v({vout})"]
-    return {at: gain_db_at(freq, ratio, at) for at in (1e4, 1e5, 1e6)}
+def read_psrr(folder, name, log, vin, vout):
+    """(frequencies, PSRR in dB, the pin's and the output's DC voltages) of one psrr run."""
+    freq, vectors = read_wrdata(folder / name)
+    point = read_values(log, ["point_vin", "point_vout"])
+    return freq, psrr_db(vectors[f"v({vin})"], vectors[f"v({vout})"]), point["point_vin"], point["point_vout"]
+
+
+def at_db(curve, at):
+    freq, psrr = curve[:2]
+    return gain_db_at(freq, 10 ** (psrr / 20), at)
 
 
 def read_loop(folder, x, y, vi):
@@ -267,29 +335,56 @@ def main():
         parameters, figures = fit_model(*read_blocks(folder, log, probes), temp)
         Path(paths["card"]).write_text(model_card("ldo_fit", parameters))
 
-        # transistors and model in the benches' frames
+        # transistors and model in the benches' frames: at the fit, at the
+        # other load and with the rail lowered into dropout
+        pins = frame(PSRR_BENCH, env["defined"])[3]
+        cases = {"fit": {}, "off_fit": {"load": off_fit_load(env["iload"])}}
+        cases.update({f"dropout_{vin:.2f}".replace(".", "v"): {"vin": vin} for vin in DROPOUT_VIN})
         results = {}
         for kind in ("transistor", "model"):
             model = kind == "model"
-            simulate(folder, f"psrr_{kind}", psrr_deck(paths, env["defined"], model))
-            pins = frame(PSRR_BENCH, env["defined"])[3]
-            results[kind, "psrr"] = read_psrr(folder, pins["VIN"], pins["VOUT"])
-            (folder / "psrr.dat").rename(folder / f"psrr_{kind}.dat")
+            for case, options in cases.items():
+                name = f"psrr_{case}_{kind}"
+                log = simulate(folder, name, psrr_deck(paths, env["defined"], model, f"{name}.dat", **options))
+                results[kind, case] = read_psrr(folder, f"{name}.dat", log, pins["VIN"], pins["VOUT"])
 
             simulate(folder, f"loop_{kind}", loop_deck(paths, env["defined"], model))
             vi = element(frame(LOOP_BENCH, env["defined"])[0], "Vi")
             results[kind, "loop"] = read_loop(folder, vi[1], vi[2], vi[0].lower())
             for name in ("loop_tv", "loop_ti"):
                 (folder / f"{name}.dat").rename(folder / f"{name}_{kind}.dat")
+
+        model_fit, transistor_fit = results["model", "fit"], results["transistor", "fit"]
+        if not np.allclose(model_fit[0], transistor_fit[0]):
+            raise BenchError("the model's and the transistors' PSRR sweeps have other frequencies")
+        lines = [("psrr_1m_error_db", error_db(at_db(model_fit, 1e6), at_db(transistor_fit, 1e6)), 4)]
+        worst, where = worst_deviation(model_fit[0], model_fit[1], transistor_fit[1], BAND)
+        lines += [("psrr_1m_to_10m_error_db", worst, 4), ("psrr_1m_to_10m_worst_mhz", where / 1e6, 4)]
+        for at, label in ((1e7, "10m"), (1e6, "1m"), (1e5, "100k"), (1e4, "10k")):
+            lines += [(f"psrr_{label}_model_db", at_db(model_fit, at), 4),
+                      (f"psrr_{label}_transistor_db", at_db(transistor_fit, at), 4)]
+
+        model_off, transistor_off = results["model", "off_fit"], results["transistor", "off_fit"]
+        lines += [("off_fit_load_ua", quantity(cases["off_fit"]["load"]) * 1e6, 4),
+                  ("psrr_1m_off_fit_error_db", error_db(at_db(model_off, 1e6), at_db(transistor_off, 1e6)), 4),
+                  ("psrr_1m_off_fit_model_db", at_db(model_off, 1e6), 4),
+                  ("psrr_1m_off_fit_transistor_db", at_db(transistor_off, 1e6), 4)]
+
+        for case in cases:
+            if not case.startswith("dropout"):
+                continue
+            model_case, transistor_case = results["model", case], results["transistor", case]
+            lines += [(f"{case}_vin_v", transistor_case[2], 4),
+                      (f"{case}_vout_model_v", model_case[3], 5), (f"{case}_vout_transistor_v", transistor_case[3], 5),
+                      (f"{case}_vout_error_mv", 1e3 * abs(model_case[3] - transistor_case[3]), 4),
+                      (f"{case}_psrr_1m_model_db", at_db(model_case, 1e6), 4),
+                      (f"{case}_psrr_1m_transistor_db", at_db(transistor_case, 1e6), 4)]
     except (BenchError, ModelError, WrdataError, LoopError, OSError, KeyError, StopIteration) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    model_psrr, transistor_psrr = results["model", "psrr"], results["transistor", "psrr"]
-    print(f"psrr_1m_error_db = {error_db(model_psrr[1e6], transistor_psrr[1e6]):.4f}")
-    for at, label in ((1e6, "1m"), (1e5, "100k"), (1e4, "10k")):
-        print(f"psrr_{label}_model_db = {model_psrr[at]:.4f}")
-        print(f"psrr_{label}_transistor_db = {transistor_psrr[at]:.4f}")
+    for name, value, digits in lines:
+        print(f"{name} = {value:.{digits}f}")
     for kind in ("model", "transistor"):
         loop = results[kind, "loop"]
         print(f"phase_margin_{kind}_deg = {loop.phase_margin_deg:.3f}")

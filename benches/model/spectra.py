@@ -6,6 +6,7 @@ import csv
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -74,7 +75,7 @@ def measure(folder):
         figures[f"worst_{low:.0e}_{high:.0e}_db"], figures[f"worst_{low:.0e}_{high:.0e}_hz"] = worst_in_band(freq, psrr, low, high)
 
     # against the transistors of the same fit run, up to its 100 MHz
-    grid, transistor = read_wrdata(folder / "psrr_transistor.dat")
+    grid, transistor = read_wrdata(folder / "psrr_fit_transistor.dat")
     transistor = 20 * np.log10(np.abs(transistor[f"v({pins['VIN']})"] / transistor[f"v({pins['VOUT']})"]))
     model = np.interp(np.log10(grid), np.log10(freq), psrr)
     for low, high in ((1e3, 1e6), (1e6, 1e7), (1e7, 1e8)):
@@ -101,12 +102,22 @@ def measure(folder):
 #------------------------------------------------------------------------------
 # records
 #------------------------------------------------------------------------------
-def failure(folder):
-    log = folder / "command.log"
-    if not log.exists():
-        return "the fit did not run"
-    lines = [line for line in log.read_text().splitlines() if line.strip()]
-    return "fit failed: " + (lines[-1] if lines else "no output")
+def refusals(fits):
+    """Rows of the model bench that signoff did not find met in the fit run,
+    as 'row: status at point'; a run without its table refuses everything."""
+    path = fits / "spec" / "table.md"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        return [f"{path}: {error.strerror}"]
+    header = [cell.strip().lower() for cell in lines[0].strip("|").split("|")] if lines else []
+    if not {"row", "status", "where"} <= set(header):
+        return [f"{path}: no Row, Where and Status columns"]
+    rows = [dict(zip(header, (cell.strip() for cell in line.strip().strip("|").split("|"))))
+            for line in lines[2:] if line.startswith("|")]
+    if not rows:
+        return [f"{path}: no rows"]
+    return [f"{row['row']}: {row['status']} at {row['where']}" for row in rows if not row["status"].startswith("met")]
 
 
 def write_csv(path, command, rows, columns):
@@ -132,12 +143,13 @@ def write_rst(path, command, rows, picture):
     def cell(figures, name, digits=1):
         return f"{figures[name]:.{digits}f}" if name in figures else "-"
 
-    done = {point: figures for point, (status, figures) in rows.items() if status == "ok"}
-    failed = {point: status for point, (status, _) in rows.items() if status != "ok"}
+    done = {point: figures for point, (_, figures) in rows.items()}
     text = [f".. made by: {command}", "", "Supply ripple spectra of the regulator model", "=" * 44, "",
             "The spectra come from the Verilog-A model, fitted at each corner and load from the block simulations "
             "of the model bench, in the frame of the psrr bench: the rail behind 20 ohm with 50 pF at the input pin, "
-            "a 50 pF MIM load and an ideal load current. PSRR is referred to the input pin.", "",
+            "a 50 pF MIM load and an ideal load current. PSRR is referred to the input pin. Every card used here "
+            "met each of the model bench's rows in the same run, and a run in which any card misses one writes "
+            "no spectra.", "",
             "1 Rejection against frequency", "-" * 30, "",
             "The following table gives the model's PSRR in dB at marked frequencies, and its largest distance "
             "from the transistors of the same fit run below and above 1 MHz.", ""]
@@ -161,12 +173,10 @@ def write_rst(path, command, rows, picture):
              cell(f, "half_reject_ripple_db")] for (corner, load), f in done.items()]
     text += table(header, body)
     text += ["3 Validity", "-" * 10, "",
-             "The model follows the transistors within the deviations of the first table. Above a few megahertz "
-             "the rejection passes through notches, where a small error in the OTA's supply path moves the figure "
-             "by several decibels.", ""]
-    if failed:
-        text += ["4 Failures", "-" * 10, "", "The following points gave no spectra.", ""]
-        text += table(["Corner", "Load", "Reason"], [[corner, load, reason] for (corner, load), reason in failed.items()])
+             "The model follows the transistors within the deviations of the first table, and the model bench "
+             "holds it within 3 dB of them from 1 to 10 MHz at its own load and at 1 MHz at the other load. Above "
+             "10 MHz no row holds it, and the rejection passes through notches where a small error in the OTA's "
+             "supply path moves the figure by several decibels.", ""]
     path.write_text("\n".join(text))
 
 
@@ -207,32 +217,40 @@ def main(argv):
         return 1
     os.environ["SPICE_USERINIT_DIR"] = str(startup)
 
+    # A card whose fit or agreement failed gives no spectra, and then
+    # nothing is written at all.
+    refused = refusals(args.fits.resolve())
     rows, curves = {}, {}
-    for corner, load in POINTS:
+    for corner, load in POINTS if not refused else ():
         folder = args.fits.resolve() / "spec" / "model" / f"{corner}_iload_{load}"
         if not (folder / "ldo_fit.model").exists():
-            rows[corner, load] = (failure(folder), {})
+            refused.append(f"{corner} {load}: the fit wrote no card")
             continue
         try:
             figures, curves[corner, load] = measure(folder)
             rows[corner, load] = ("ok", figures)
         except (run.BenchError, ModelError, SpectraError, WrdataError, OSError, KeyError) as error:
-            rows[corner, load] = (f"failed: {error}", {})
+            refused.append(f"{corner} {load}: {error}")
+    if refused:
+        for line in refused:
+            print(f"spectra refused: {line}", file=sys.stderr)
+        return 1
+
+    # the picture first, so a missing plotter also leaves the records alone
+    drawn = args.fits.resolve() / "spectra.png"
+    try:
+        plot(drawn, args.command, curves)
+    except ImportError as error:
+        print(f"spectra refused: no plot ({error})", file=sys.stderr)
+        return 1
 
     columns = sorted({name for _, figures in rows.values() for name in figures})
     args.records.mkdir(parents=True, exist_ok=True)
     write_csv(args.records / "spectra.csv", args.command, rows, columns)
     picture = args.records / "spectra.png"
-    try:
-        plot(picture, args.command, curves)
-    except ImportError as error:
-        rows[next(iter(rows))] = (f"plot failed: {error}", rows[next(iter(rows))][1])
+    shutil.copyfile(drawn, picture)
     write_rst(args.records / "spectra.rst", args.command, rows, picture)
-
-    failed = [f"{corner} {load}: {status}" for (corner, load), (status, _) in rows.items() if status != "ok"]
-    for line in failed:
-        print(f"spectra: {line}", file=sys.stderr)
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -116,6 +116,43 @@ def bench_frame(deck_text, defined, core="ldo_core"):
     return lines, found[0]
 
 
+def follow_rail(lines, rail):
+    """A frame whose other sources at {vdd} follow the rail at DC only.
+
+    Each such source becomes a unit-gain copy of the rail through a low pass
+    far below the sweep, so a rail lowered in DC takes the controls with it
+    while the rail's AC ripple stays off them.
+    """
+    found = [line.split() for line in lines if line.split()[:1] and line.split()[0].lower() == rail.lower()]
+    if len(found) != 1 or len(found[0]) < 3:
+        raise ModelError(f"the frame has no single source {rail}")
+    plus, minus = found[0][1], found[0][2]
+    changed = []
+    for line in lines:
+        words = line.split()
+        if (words and words[0][0].lower() == "v" and words[0].lower() != rail.lower()
+                and [word.lower() for word in words[3:] if word.lower() != "dc"] == ["{vdd}"]):
+            line = f"E{words[0][1:]}_rail {words[1]} {words[2]} rail_dc {minus} 1"
+        changed.append(line)
+    return changed + [f"Rrail_dc {plus} rail_dc 1e9", f"Crail_dc rail_dc {minus} 1"]
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def quantity(text):
+    """Value of a SPICE number such as 500u or 1.2meg."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([a-zA-Z]*)\s*", text)
+    if not match:
+        raise ModelError(f"{text!r} is not a number")
+    suffix = match.group(2).lower()
+    scale = next((value for key, value in sorted(SUFFIXES.items(), key=lambda item: -len(item[0]))
+                  if suffix.startswith(key)), None if suffix else 1.0)
+    if scale is None:
+        raise ModelError(f"{text!r} has an unknown scale")
+    return float(match.group(1)) * scale
+
+
 #------------------------------------------------------------------------------
 # simulator output
 #------------------------------------------------------------------------------
@@ -418,82 +455,341 @@ BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 
 def _softplus(x):
-    return np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    x = np.asarray(x, dtype=float)
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
 
 
-def pass_current(vsg, vsd, law, thermal):
-    """Pass current of the model's law, as va/ldo_model.va writes it."""
+def _logistic(x):
+    return 0.5 * (1 + np.tanh(0.5 * np.asarray(x, dtype=float)))
+
+
+def _channel(vsg, vsd, law, thermal):
+    """Array current at its pin voltages: forward less reverse inversion
+    charge, squared, with the drain lowering the threshold, length
+    modulation and mobility falling with the overdrive."""
+    vsg = np.asarray(vsg, dtype=float)
     vsd = np.asarray(vsd, dtype=float)
-    drive = (np.asarray(vsg, dtype=float) + law["dibl"] * vsd - law["v_th"]) / (2 * law["slope"] * thermal)
-    soft = _softplus(drive)
-    i_sat = law["i_spec"] * soft**2 + 1e-15
-    return i_sat * np.tanh(vsd / (law["ron"] * i_sat))
+    knee = 2 * law["slope"] * thermal
+    forward = _softplus((vsg + law["dibl"] * vsd - law["v_th"]) / knee)
+    reverse = _softplus((vsg + law["dibl"] * vsd - law["v_th"]) / knee - vsd / (2 * thermal * law["soft"]))
+    mobility = 1 + law["theta"] * knee * forward
+    modulation = 1 + law["clm"] * law["v_clm"] * np.log1p(np.sqrt(vsd**2 + 1e-6) / law["v_clm"])
+    return law["i_spec"] * (forward**2 - reverse**2) * modulation / mobility
 
 
-def fit_pass_law(point, sweep, ron, temp):
-    """i_spec, v_th, slope and dibl through the operating point's current,
-    gm and gds, with the slope that best follows the load sweep."""
-    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
-    current, gm, gds, vsg, vsd = (point[name] for name in ("current", "gm", "gds", "vsg", "vsd"))
-    if min(current, gm, gds, vsd, ron) <= 0:
-        raise ModelError("the pass operating point needs positive current, gm, gds, Vsd and Ron")
-    if vsd / ron <= current:
-        raise ModelError(f"Ron {ron:.4g} ohm can't carry {current:.4g} A at Vsd {vsd:.4g} V")
+SWITCH_KNEE = 0.05
 
-    # saturation current under the triode limit
-    low, high = current, current * 1e6
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if middle * math.tanh(vsd / (ron * middle)) < current:
+
+def switch_resistance(vin, law):
+    """Disconnect switch from VIN to the array's source. Its gate sits at
+    VSS, so its conductance rises with VIN above v_switch."""
+    ratio = _softplus((law["vin_op"] - law["v_switch"]) / SWITCH_KNEE)
+    return law["r_switch"] * ratio / _softplus((np.asarray(vin, dtype=float) - law["v_switch"]) / SWITCH_KNEE)
+
+
+def switch_for(line, v_switch, vin_op):
+    """Switch resistance at vin_op whose change per volt of VIN is line."""
+    position = (vin_op - v_switch) / SWITCH_KNEE
+    return -line * SWITCH_KNEE * float(_softplus(position) / _logistic(position))
+
+
+def pass_current(vsg, vsd, vin, law, thermal):
+    """Pass current of the model's law behind its switch, as
+    va/ldo_model.va writes it: i = channel(Vsg - i r, Vsd - i r)."""
+    vsg, vsd, vin = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (vsg, vsd, vin)))
+    resistance = switch_resistance(vin, law)
+    bound = _channel(vsg, vsd, law, thermal)
+    low, high = np.minimum(bound, 0.0), np.maximum(bound, 0.0)
+    for _ in range(64):
+        middle = (low + high) / 2
+        above = _channel(vsg - middle * resistance, vsd - middle * resistance, law, thermal) > middle
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    return (low + high) / 2
+
+
+def pass_small_signal(vsg, vsd, vin, law, thermal, step=1e-5):
+    """(current, gm, gds) of the law, by central differences."""
+    current = float(pass_current(vsg, vsd, vin, law, thermal))
+    gm = float(pass_current(vsg + step, vsd, vin, law, thermal) - pass_current(vsg - step, vsd, vin, law, thermal)) / (2 * step)
+    gds = float(pass_current(vsg, vsd + step, vin, law, thermal) - pass_current(vsg, vsd - step, vin, law, thermal)) / (2 * step)
+    return current, gm, gds
+
+
+def _bisect(function, low, high, steps=200):
+    """Root of an increasing function between low and high."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < 0:
             low = middle
         else:
             high = middle
-    i_sat = math.sqrt(low * high)
-    u = vsd / (ron * i_sat)
-    share = math.tanh(u) - u / math.cosh(u) ** 2
-    gm_sat = gm / share
-    gds_sat = (gds - 1 / (ron * math.cosh(u) ** 2)) / share
-    if gds_sat <= 0:
-        raise ModelError("the triode limit alone exceeds the measured gds")
-    dibl = gds_sat / gm_sat
+    return (low + high) / 2
 
-    def law_for(slope):
-        ratio = gm_sat * slope * thermal / i_sat
-        if not 0 < ratio < 1:
+
+def saturation_through(point, slope, clm, v_clm, theta, soft, thermal):
+    """i_spec, v_th and dibl that put the law through the operating point's
+    current, gm and gds for a slope factor, length modulation, mobility term
+    and width of the onset of saturation; None where no such law exists."""
+    current, gm, gds, vsg, vsd = (point[name] for name in ("current", "gm", "gds", "vsg", "vsd"))
+    knee = 2 * slope * thermal
+    base = {"slope": slope, "clm": clm, "v_clm": v_clm, "theta": theta, "soft": soft}
+
+    # start from saturation with mobility held: drive from gm / I, dibl from
+    # what length modulation leaves of gds
+    ratio = gm * slope * thermal / current
+    if not 0 < ratio < 1:
+        return None
+    drive = _bisect(lambda d: ratio - float(_logistic(d) / _softplus(d)), -60.0, 60.0)
+    dibl = max(gds - clm * current / (1 + vsd / v_clm), 0.0) / gm
+    law = {**base, "dibl": dibl, "v_th": vsg + dibl * vsd - knee * drive, "i_spec": 1.0}
+    law["i_spec"] = current / float(_channel(vsg, vsd, law, thermal))
+
+    # then Newton on log i_spec, v_th and dibl through all three
+    target = np.array([math.log(current), gm / current, gds / current])
+
+    def measure(x):
+        trial = {**base, "i_spec": math.exp(x[0]), "v_th": x[1], "dibl": x[2]}
+        step = 1e-6
+        i = float(_channel(vsg, vsd, trial, thermal))
+        g_m = float(_channel(vsg + step, vsd, trial, thermal) - _channel(vsg - step, vsd, trial, thermal)) / (2 * step)
+        g_ds = float(_channel(vsg, vsd + step, trial, thermal) - _channel(vsg, vsd - step, trial, thermal)) / (2 * step)
+        return np.array([math.log(max(i, 1e-30)), g_m / i, g_ds / i])
+
+    x = np.array([math.log(law["i_spec"]), law["v_th"], law["dibl"]])
+    for _ in range(30):
+        error = measure(x) - target
+        if np.max(np.abs(error / np.array([1.0, target[1], target[2]]))) < 1e-9:
+            break
+        jacobian = np.column_stack([(measure(x + h * e) - measure(x)) / h
+                                    for h, e in zip((1e-6, 1e-6, 1e-6), np.eye(3))])
+        try:
+            x = x - np.linalg.solve(jacobian, error)
+        except np.linalg.LinAlgError:
             return None
-        low, high = -60.0, 60.0
-        for _ in range(200):
-            middle = (low + high) / 2
-            soft = float(_softplus(middle))
-            if (1 / (1 + math.exp(-middle))) / soft > ratio:
-                low = middle
-            else:
-                high = middle
-        drive = (low + high) / 2
-        soft = float(_softplus(drive))
-        return {"i_spec": i_sat / soft**2, "v_th": vsg + dibl * vsd - 2 * slope * thermal * drive,
-                "slope": slope, "dibl": dibl, "ron": ron}
+        if not np.all(np.isfinite(x)):
+            return None
+    if np.max(np.abs((measure(x) - target) / np.array([1.0, target[1], target[2]]))) > 1e-6 or x[2] < 0:
+        return None
+    return {"i_spec": math.exp(x[0]), "v_th": float(x[1]), "slope": slope, "dibl": float(x[2]), "clm": clm,
+            "v_clm": v_clm, "theta": theta, "soft": soft}
 
-    def cost(slope):
-        law = law_for(slope)
+
+def _least_squares(residuals, start, lower, upper, iterations=80):
+    """Levenberg-Marquardt minimum of |residuals(x)|^2 from start, each step
+    projected into the bounds."""
+    lower, upper = np.asarray(lower, dtype=float), np.asarray(upper, dtype=float)
+    x = np.clip(np.array(start, dtype=float), lower, upper)
+    r = residuals(x)
+    cost, damping = float(r @ r), 1e-3
+    for _ in range(iterations):
+        steps = 1e-6 * np.maximum(np.abs(x), 1e-3)
+        # one-sided differences pointing into the bounds
+        steps = np.where(x + steps > upper, -steps, steps)
+        jacobian = np.column_stack([(residuals(x + h * e) - r) / h for h, e in zip(steps, np.eye(x.size))])
+        normal, gradient = jacobian.T @ jacobian, jacobian.T @ r
+        while damping < 1e10:
+            matrix = normal + damping * np.diag(np.maximum(np.diag(normal), 1e-12))
+            trial = np.clip(x - np.linalg.solve(matrix, gradient), lower, upper)
+            trial_r = residuals(trial)
+            trial_cost = float(trial_r @ trial_r)
+            if trial_cost < cost:
+                break
+            damping *= 4
+        else:
+            break
+        converged = cost - trial_cost < 1e-10 * cost
+        x, r, cost, damping = trial, trial_r, trial_cost, max(damping / 3, 1e-9)
+        if converged:
+            break
+    return x, r
+
+
+def _measured(sweep):
+    """(vsg, vsd, vin, current) arrays of a sweep, checked."""
+    names = ("vin", "gate", "vout", "current")
+    if missing := [name for name in names if name not in sweep]:
+        raise ModelError(f"a pass sweep lacks {', '.join(missing)}")
+    vin, gate, vout, current = (np.asarray(sweep[name], dtype=float) for name in names)
+    if vin.size < 3 or not (vin.shape == gate.shape == vout.shape == current.shape):
+        raise ModelError("a pass sweep needs three or more points of equal length")
+    if not np.all(np.isfinite(np.concatenate([vin, gate, vout, current]))) or np.any(current <= 0):
+        raise ModelError("a pass sweep has a current that is not positive, or a value that is not finite")
+    return vin - gate, vin - vout, vin, current
+
+
+def intrinsic(point, resistance):
+    """The array's own operating point behind a switch of that resistance."""
+    total = point["gm"] + point["gds"]
+    divider = 1 - total * resistance
+    if divider <= 0:
+        return None
+    drop = point["current"] * resistance
+    return {"current": point["current"], "gm": point["gm"] / divider, "gds": point["gds"] / divider,
+            "vsg": point["vsg"] - drop, "vsd": point["vsd"] - drop}
+
+
+def fit_pass_law(point, second, sweeps, switch_line, vin_op, temp):
+    """The pass law behind its switch, through the operating point's
+    current, gm and gds, that best follows the second load's gm and gds, the
+    load sweep and the two line sweeps. Returns (law, {part: misfit})."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temp + 273.15)
+    for name, values in (("operating point", point), ("second load", second)):
+        if min(values[key] for key in ("current", "gm", "gds", "vsd")) <= 0:
+            raise ModelError(f"the pass {name} needs positive current, gm, gds and Vsd")
+    if switch_line >= 0:
+        raise ModelError("the switch's resistance does not fall as VIN rises")
+    load = _measured(sweeps["load"])
+    dropout = [_measured(sweeps[name]) for name in ("line", "floor")]
+    dropout = [np.concatenate([part[k] for part in dropout]) for k in range(4)]
+
+    def law_of(x):
+        slope, clm, log_v_clm, theta, v_switch, soft = x
+        r_switch = switch_for(switch_line, v_switch, vin_op)
+        inner = intrinsic(point, r_switch)
+        if inner is None or inner["vsd"] <= 0:
+            return None
+        law = saturation_through(inner, slope, clm, math.exp(log_v_clm), theta, soft, thermal)
+        return None if law is None else {**law, "r_switch": r_switch, "v_switch": v_switch, "vin_op": vin_op}
+
+    def misfits(law):
+        on_load = np.log(pass_current(*load[:3], law, thermal) / load[3])
+        _, gm, gds = pass_small_signal(second["vsg"], second["vsd"], second["vin"], law, thermal)
+        at_second = np.log([max(gm, 1e-15) / second["gm"], max(gds, 1e-15) / second["gds"]])
+        in_dropout = np.log(np.maximum(pass_current(*dropout[:3], law, thermal), 1e-15) / dropout[3])
+        return on_load, at_second, in_dropout
+
+    def residuals(x):
+        law = law_of(x)
         if law is None:
-            return math.inf
-        model = pass_current(sweep["vsg"], sweep["vsd"], law, thermal)
-        return float(np.mean(np.log(model / sweep["current"]) ** 2))
+            return np.full(load[0].size + 2 + dropout[0].size, 10.0)
+        on_load, at_second, in_dropout = misfits(law)
+        return np.concatenate([on_load, 3 * at_second, in_dropout])
 
-    if len(sweep["current"]) < 3 or np.any(np.asarray(sweep["current"]) <= 0):
-        raise ModelError("the load sweep needs three or more points of positive current")
-    slopes = np.linspace(1.0, 3.0, 201)
-    costs = [cost(slope) for slope in slopes]
-    if not np.isfinite(min(costs)):
-        raise ModelError("no slope factor from 1 to 3 meets the operating point's gm")
-    return law_for(float(slopes[int(np.argmin(costs))])), math.sqrt(min(costs))
+    # a coarse grid, then everything together
+    lower = (1.0, 0.0, math.log(0.01), 0.0, 0.0, 0.5)
+    upper = (3.0, 20.0, math.log(100.0), 20.0, vin_op - 0.1, 4.0)
+    grid = [(s, c, math.log(v_clm), 0.0, v, 1.0) for s in np.linspace(1.0, 3.0, 6) for c in (0.0, 0.3, 1.0)
+            for v_clm in (0.1, 10.0) for v in np.linspace(0.2, vin_op - 0.2, 4)]
+    costs = [float(np.sum(residuals(np.array(x)) ** 2)) for x in grid]
+    if min(costs) >= 100 * (load[0].size + 2 + dropout[0].size):
+        raise ModelError("no pass law meets the operating point's gm and gds")
+    x, _ = _least_squares(residuals, grid[int(np.argmin(costs))], lower, upper)
+    law = law_of(x)
+    if law is None:
+        raise ModelError("the pass law left its range while fitting")
+    on_load, at_second, in_dropout = misfits(law)
+    return law, {"load": float(np.sqrt(np.mean(on_load**2))), "second": float(np.max(np.abs(at_second))),
+                 "dropout": float(np.sqrt(np.mean(in_dropout**2)))}
+
+
+def fit_switch(freq, feed, feed_second, scale, scale_second, gds, band):
+    """(ohm per volt of VIN, rms misfit over gds) of the switch term that
+    makes the VIN-only current at the two loads differ by line times the
+    difference of (gm + gds) I, the rest being common to both loads."""
+    _, difference = _band(freq, np.asarray(feed) - np.asarray(feed_second), band)
+    spread = scale - scale_second
+    if not (math.isfinite(spread) and abs(spread) > 0 and gds > 0):
+        raise ModelError("the two loads need different (gm + gds) I, and gds must be positive")
+    line = float(np.mean(difference.real) / spread)
+    misfit = float(np.sqrt(np.mean(np.abs(difference - line * spread) ** 2)) / gds)
+    return line, misfit
+
+
+#------------------------------------------------------------------------------
+# floors of the OTA output and the pass gate
+#------------------------------------------------------------------------------
+HOLD_CONDUCTANCE = 1e-2
+HOLD_KNEE = 2e-3
+
+
+# Points where the output has fallen below this share of its set value, or
+# where the OTA's input is further from balance than its linear range, are
+# outside what the model stands for and are left out of the fits.
+HELD_SHARE = 0.5
+LINEAR_INPUT = 0.1
+
+
+def held_up(sweep, vout_op):
+    """The points of a rail sweep at which the output still stands."""
+    if "vout" not in sweep:
+        raise ModelError("a rail sweep lacks vout")
+    kept = np.asarray(sweep["vout"], dtype=float) >= HELD_SHARE * vout_op
+    return {key: np.asarray(value)[kept] for key, value in sweep.items()}
+
+
+def amplifier_drive(parameters, sweep):
+    """Current that the OTA output's floor must carry at each point of a DC
+    sweep: what the model's small-signal branches on that node leave over."""
+    p = parameters
+    vin, amp, gate, vout, fb, ref = (np.asarray(sweep[name], dtype=float)
+                                     for name in ("vin", "amp", "gate", "vout", "fb", "ref"))
+    error = fb - ref - p["offset"]
+    change = vin - p["vin_op"]
+    return (-p["gm_ota"] * error
+            + ((amp - vin) - (p["amp_op"] - p["vin_op"])) * (1 / p["ro_ota"] + p["g_amp"])
+            + (p["g_track"] + p["track_b0"] / p["track_a0"]) * change
+            + p["g_limit"] * ((gate - vin) - (p["gate_op"] - p["vin_op"]))
+            + p["g_limit_drain"] * ((vout - vin) - (p["vout_op"] - p["vin_op"])))
+
+
+def fit_floor(vin, level, vin_op):
+    """(level at vin_op, change per volt of VIN) of a floor, by least squares."""
+    vin = np.asarray(vin, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if vin.size < 2 or vin.shape != level.shape or not np.all(np.isfinite(np.concatenate([vin, level]))):
+        raise ModelError("a floor needs two or more finite points")
+    if np.ptp(vin) <= 0:
+        raise ModelError("a floor's points share one VIN")
+    line, at_op = np.polyfit(vin - vin_op, level, 1)
+    return float(at_op), float(line)
+
+
+def floor_current(distance, conductance, knee, distance_op):
+    """Current pushed into a node held at a floor, distance being the floor
+    less the node's voltage: a soft knee and a hard hold, less their tangent
+    at the operating point, which the small-signal fit already holds."""
+
+    def total(w):
+        w = np.asarray(w, dtype=float)
+        return (conductance * knee * _softplus(w / knee) + HOLD_CONDUCTANCE * HOLD_KNEE * _softplus(w / HOLD_KNEE))
+
+    slope = conductance * _logistic(distance_op / knee) + HOLD_CONDUCTANCE * _logistic(distance_op / HOLD_KNEE)
+    return total(distance) - total(distance_op) - slope * (np.asarray(distance, dtype=float) - distance_op)
+
+
+def fit_knee(distance, drive, distance_op):
+    """(conductance, knee) of the soft knee that carries drive at distance,
+    over the points that reach beyond the small-signal fit, and the rms
+    misfit of their logarithm."""
+    distance = np.asarray(distance, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if distance.shape != drive.shape or not np.all(np.isfinite(np.concatenate([distance, drive]))):
+        raise ModelError("the knee's points are not finite or differ in length")
+    used = drive > 0.03 * drive.max()
+    if drive.max() <= 0 or np.count_nonzero(used) < 2:
+        raise ModelError("the line sweep does not drive the OTA output into its knee")
+    distance, drive = distance[used], drive[used]
+
+    def solve(knee):
+        # the conductance for a knee, by bisection on the log misfit's mean
+        def mean_misfit(log_g):
+            model = floor_current(distance, math.exp(log_g), knee, distance_op)
+            return float(np.mean(np.log(np.maximum(model, 1e-30) / drive)))
+
+        log_g = _bisect(mean_misfit, math.log(1e-12), math.log(1e2), 100)
+        model = floor_current(distance, math.exp(log_g), knee, distance_op)
+        return math.exp(log_g), float(np.sqrt(np.mean(np.log(np.maximum(model, 1e-30) / drive) ** 2)))
+
+    knee = _scan(lambda k: solve(k)[1], 2e-3, 0.3, 40)
+    conductance, misfit = solve(knee)
+    return conductance, knee, misfit
 
 
 #------------------------------------------------------------------------------
 # the model's parameters from the blocks
 #------------------------------------------------------------------------------
 PORTS = ("vin", "vsense", "vout", "vout_pass", "out_ota", "out", "gate_buf", "gate")
+SECOND_PORTS = ("vin", "vout", "vout_pass", "gate")
 
 # fit bands, Hz
 LOW = (1e3, 1e5)
@@ -501,17 +797,23 @@ LOOP = (1e3, 3e6)
 WIDE = (1e3, 3e7)
 
 
-def fit_model(freq, y, fb, op, sweep, dropout, temp):
+def fit_model(freq, y, fb, op, second, sweeps, temp):
     """(parameters of ldo_model, figures) from the blocks' admittances.
 
     y[(row, column)] is the current into the row's port per volt on the
     column's port, the other ports held; y[("sink", column)] is the current
     out of the pass block's ground pin. fb[column] is FB per volt on the
-    column. op holds the operating point, sweep the pass law along the load
-    and dropout the regulator with a reference it can't reach.
+    column. op holds the operating point. second holds the pass block's
+    admittances (y) and operating point (op) at a second load. sweeps holds
+    the load sweep ("load") and the rail swept down with the reference held
+    ("line") and out of reach ("floor").
     """
     if missing := [(row, column) for row in (*PORTS, "sink") for column in PORTS if (row, column) not in y]:
         raise ModelError(f"admittances missing: {missing[:3]}")
+    if missing := [("vout_pass", column) for column in SECOND_PORTS if ("vout_pass", column) not in second.get("y", {})]:
+        raise ModelError(f"second-load admittances missing: {missing[:3]}")
+    if missing := [name for name in ("load", "line", "floor") if name not in sweeps]:
+        raise ModelError(f"sweeps missing: {', '.join(missing)}")
     if missing := [column for column in PORTS if column not in fb]:
         raise ModelError(f"FB responses missing: {missing[:3]}")
 
@@ -588,23 +890,71 @@ def fit_model(freq, y, fb, op, sweep, dropout, temp):
                       gm_bias_low=sections[0][0], f_bias_low=sections[0][1],
                       gm_bias_high=sections[1][0], f_bias_high=sections[1][1])
 
-    # pass array; beside its law, the disconnect switch and the leakage-
-    # tracking sink draw on VOUT with VIN alone, and the sink mirror returns
-    # its Cgd from VOUT multiplied up to its gate's pole
+    sweeps = {"load": sweeps["load"], "line": held_up(sweeps["line"], op["vout"]),
+              "floor": held_up(sweeps["floor"], op["vout"])}
+
+    # pass array at both loads. Beside its law, the leakage-tracking sink
+    # draws on VOUT with VIN alone, and its mirror returns its Cgd from VOUT
+    # multiplied up to its gate's pole.
+    i_array = op["i_pass"] + op["i_sink"]
     gm_pass, _ = fit_conductance(freq, y["vout_pass", "gate"], LOW)
     gds_pass, c_output, c_sink, f_sink = fit_miller(freq, y["vout_pass", "vout_pass"] + y["vout_pass", "vout"], WIDE)
     feed = y["vout_pass", "vin"] + gm_pass + gds_pass
-    feed_denominator, feed_numerator, g_feed, feed_slope, feed_error = fit_rational(freq, feed, (freq[0], 1e8), 2)
-    i_array = op["i_pass"] + op["i_sink"]
-    ron = (dropout["vin"] - dropout["vout"]) / dropout["current"]
+    other = second["y"]
+    i_second = second["op"]["i_pass"] + second["op"]["i_sink"]
+    gm_second, _ = fit_conductance(freq, other["vout_pass", "gate"], LOW)
+    gds_second = fit_miller(freq, other["vout_pass", "vout_pass"] + other["vout_pass", "vout"], WIDE)[0]
+    feed_second = other["vout_pass", "vin"] + gm_second + gds_second
+
+    # The disconnect switch's resistance falls as VIN rises, which moves the
+    # array's source by a share of its current: the part of the VIN-only
+    # current that scales with (gm + gds) I between the loads.
+    switch_line, switch_error = fit_switch(freq, feed, feed_second, (gm_pass + gds_pass) * i_array,
+                                           (gm_second + gds_second) * i_second, gds_pass, LOW)
+    rest = feed - switch_line * (gm_pass + gds_pass) * i_array
+    feed_denominator, feed_numerator, g_feed, feed_slope, _ = fit_rational(freq, rest, (freq[0], 1e8), 2)
+    # The rest is small beside the array's own conductance, so its misfit
+    # is weighed against gds.
+    inside = freq <= 1e8
+    feed_model = rational_response(freq[inside], feed_denominator, feed_numerator, g_feed, feed_slope, 1e6)
+    feed_error = float(np.max(np.abs(feed_model - rest[inside]))) / gds_pass
+
     point = {"current": i_array, "gm": gm_pass, "gds": gds_pass,
              "vsg": op["vin"] - op["gate"], "vsd": op["vin"] - op["vout"]}
-    law, law_error = fit_pass_law(point, sweep, ron, temp)
-    parameters.update(law)
+    at_second = {"current": i_second, "gm": gm_second, "gds": gds_second, "vin": second["op"]["vin"],
+                 "vsg": second["op"]["vin"] - second["op"]["gate"], "vsd": second["op"]["vin"] - second["op"]["vout"]}
+    law, law_errors = fit_pass_law(point, at_second, sweeps, switch_line, op["vin"], temp)
+    parameters.update({key: value for key, value in law.items() if key != "vin_op"})
     parameters.update(c_drain=c_output - c_gd, g_feed=g_feed, c_feed=feed_slope / (2 * np.pi * 1e6),
                       feed_a0=feed_denominator[0], feed_a1=feed_denominator[1],
                       feed_b0=feed_numerator[0], feed_b1=feed_numerator[1],
                       i_sink=op["i_sink"], c_sink=c_sink, f_sink=f_sink)
+
+    # floors of the OTA output and the pass gate, with the reference out of
+    # reach, and the OTA's knee above its floor from the line sweep
+    floor, line = sweeps["floor"], sweeps["line"]
+    for name, sweep in (("floor", floor), ("line", line)):
+        if missing := [key for key in ("vin", "amp", "gate", "vout", "fb", "ref") if key not in sweep]:
+            raise ModelError(f"the {name} sweep lacks {', '.join(missing)}")
+    amp_floor, amp_floor_line = fit_floor(floor["vin"], floor["amp"], op["vin"])
+    gate_floor, gate_floor_line = fit_floor(floor["vin"], floor["gate"], op["vin"])
+
+    # With its input only a little off balance the OTA can swing below where
+    # it rests with the reference out of reach, so each floor is lowered
+    # until every point of the line sweep clears it by a few hold knees.
+    change = np.asarray(line["vin"]) - op["vin"]
+    amp_floor -= max(0.0, float(np.max(amp_floor + amp_floor_line * change - np.asarray(line["amp"]))) + 3 * HOLD_KNEE)
+    gate_floor -= max(0.0, float(np.max(gate_floor + gate_floor_line * change - np.asarray(line["gate"]))) + 3 * HOLD_KNEE)
+    linear = np.abs(np.asarray(line["fb"]) - np.asarray(line["ref"]) - parameters["offset"]) <= LINEAR_INPUT
+    line = {key: np.asarray(value)[linear] for key, value in line.items()}
+    drive = amplifier_drive(parameters, line)
+    distance = amp_floor + amp_floor_line * (np.asarray(line["vin"]) - op["vin"]) - np.asarray(line["amp"])
+    knee_g, knee_v, knee_error = fit_knee(distance, drive, amp_floor - op["amp"])
+    knee_at_op = knee_g * float(_logistic((amp_floor - op["amp"]) / knee_v))
+    if knee_at_op >= 1 / parameters["ro_ota"] + parameters["g_amp"]:
+        raise ModelError("the OTA's knee conducts more at the operating point than its output does")
+    parameters.update(amp_floor=amp_floor, amp_floor_line=amp_floor_line, knee_g=knee_g, knee_v=knee_v,
+                      gate_floor=gate_floor, gate_floor_line=gate_floor_line)
 
     # other loads on VOUT, and the input
     g_aux, c_aux = fit_conductance(freq, y["vout", "vout"] + y["vout", "vout_pass"], LOW)
@@ -627,11 +977,42 @@ def fit_model(freq, y, fb, op, sweep, dropout, temp):
         "follower_gm_us": gm_follower * 1e6, "follower_gain": follower_gain, "follower_pole_mhz": follower_pole / 1e6,
         "follower_tracking_error_pct": 100 * g_follower / (gm_follower + g_follower + g_source),
         "pass_current_ua": i_array * 1e6, "pass_gm_ms": gm_pass * 1e3, "pass_ro_kohm": 1e-3 / gds_pass,
-        "pass_gm_ro": gm_pass / gds_pass, "pass_gate_pf": (c_gs + c_gd) * 1e12, "pass_ron_ohm": ron,
-        "pass_slope": law["slope"], "pass_law_error_pct": 100 * law_error,
-        "pass_feed_fit_error_pct": 100 * feed_error, "sink_ua": op["i_sink"] * 1e6,
+        "pass_gm_ro": gm_pass / gds_pass, "pass_gate_pf": (c_gs + c_gd) * 1e12,
+        "pass_second_load_ua": i_second * 1e6, "pass_second_gm_ro": gm_second / gds_second,
+        "pass_slope": law["slope"], "pass_clm_per_v": law["clm"], "pass_clm_v": law["v_clm"], "pass_theta_per_v": law["theta"], "pass_soft": law["soft"],
+        "switch_ohm": law["r_switch"], "switch_v": law["v_switch"], "switch_ohm_per_v": switch_line, "sink_ua": op["i_sink"] * 1e6,
+        "amp_floor_v": amp_floor, "gate_floor_v": gate_floor, "ota_knee_mv": knee_v * 1e3,
+        "pass_law_error_pct": 100 * law_errors["load"], "pass_second_load_error_pct": 100 * law_errors["second"],
+        "pass_dropout_error_pct": 100 * law_errors["dropout"], "switch_error_pct": 100 * switch_error,
+        "pass_feed_fit_error_pct": 100 * feed_error, "ota_knee_error_pct": 100 * knee_error,
     }
     return parameters, figures
+
+
+def psrr_db(vin, vout):
+    """Supply rejection in dB from the input pin's and the output's AC voltages."""
+    vin, vout = np.asarray(vin, dtype=complex), np.asarray(vout, dtype=complex)
+    if vin.shape != vout.shape or not np.all(np.isfinite(vin)) or not np.all(np.isfinite(vout)):
+        raise ModelError("the input and output responses differ in length or are not finite")
+    if np.any(vout == 0) or np.any(vin == 0):
+        raise ModelError("a response is zero")
+    return 20 * np.log10(np.abs(vin / vout))
+
+
+def worst_deviation(freq, model_db, transistor_db, band):
+    """(largest distance in dB between two curves on one grid inside band, its frequency)."""
+    freq = np.asarray(freq, dtype=float)
+    model_db, transistor_db = np.asarray(model_db, dtype=float), np.asarray(transistor_db, dtype=float)
+    if not (freq.shape == model_db.shape == transistor_db.shape):
+        raise ModelError("the curves and their frequencies differ in length")
+    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2 or freq[0] > band[0] * (1 + 1e-9) or freq[-1] < band[1] * (1 - 1e-9):
+        raise ModelError(f"the sweep does not cover {band[0]:g} to {band[1]:g} Hz")
+    distance = np.abs(model_db - transistor_db)[inside]
+    if not np.all(np.isfinite(distance)):
+        raise ModelError("a PSRR figure is not finite")
+    worst = int(np.argmax(distance))
+    return float(distance[worst]), float(freq[inside][worst])
 
 
 def model_card(name, parameters):

@@ -119,6 +119,21 @@ The corner crossings, the mismatch statistics at every corner and the OTA's satu
 
 Some behaviour lies outside the specified range and no row judges it. With `signoff sim` on this revision (extracted), the output at 1.95 V reads 1.2013 V with no load and 10 uA at fast_hot, because the leakage-tracking load holds the pass above its leakage. At slow_cold and typical, where that load is negligible, the loop's phase margin at no load falls to 39 and 42 degrees (loop bench), and is 55 degrees or more from 10 uA up. The leakage-tracking load raises the ground current hot and fast: at 0.5 mA and 1.95 V the iq bench reads 308 uA at fast_hot and 564 uA at fs_hot (against 57.8 uA at typical), where no row applies. A load that falls from 0.5 mA to 50 uA within 1 us lifts the output by about 135 mV at typical and slow_cold (`make curves`), and no row judges that edge.
 
+The model gained its dropout after that run, with rows of the project's own on its agreement and on its fit. `signoff sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at iload=50u,500u --samples 0` on this revision met each of them at every corner and both loads, with the three drawn blocks extracted. A whole `signoff run` has not been made since, so the table above still gives model_agreement from the earlier model. The following table gives the model bench's rows from that run.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| model_agreement | at most 3 dB | 0.042 dB | fs_hot, 500 uA |
+| model_agreement_1m_to_10m | at most 3 dB | 1.30 dB | slow_cold, 50 uA |
+| model_agreement_off_fit | at most 3 dB | 0.97 dB | typical, 50 uA card at 500 uA |
+| model_fit_ota_supply | at most 30 % | 14.5 % | sf_cold, 50 uA |
+| model_fit_pass_load | at most 8 % | 3.51 % | typical, 50 uA |
+| model_fit_pass_second_load | at most 6 % | 1.97 % | fast_hot, 50 uA |
+| model_fit_pass_dropout | at most 12 % | 7.12 % | fs_hot, 500 uA |
+| model_fit_switch | at most 0.5 % | 0.011 % | typical, 50 uA |
+| model_fit_pass_feed | at most 4 % | 1.87 % | slow_cold, 500 uA |
+| model_fit_ota_knee | at most 25 % | 8.92 % | slow_cold, 50 uA |
+
 The model, the spectra and the datasheet are described in section 5. The design failures met so far are kept in doc/failures.rst.
 
 ## 4 Layout
@@ -164,14 +179,14 @@ The following table lists the other make targets.
 | signoff | `signoff run` on every configuration in signoff/ |
 | flow | the sequencer through the stock OpenROAD flow on sky130hd, with route violations and slack at the slow and fast Liberty corners |
 | curves | the datasheet's curves, from the curve benches of benches/curves.toml, plotted into doc/curves by doc/plot_curves.py |
-| spectra | supply ripple from 1 kHz to 100 MHz and the rectifier's ripple shapes on the fitted model, recorded in doc/spectra.rst |
+| spectra | supply ripple from 1 kHz to 100 MHz and the rectifier's ripple shapes on the fitted model, recorded in doc/spectra.rst; writes nothing when a card of its fit run misses a row of the model bench |
 | margins | saturation margins of the OTA and follower at the five corners (schematic, since it reads device parameters) |
 | mismatch | 30-sample mismatch of the reg bench at the five corners, with mean, sigma, three sigma and worst sample |
 | crossings | reg, psrr, loop and step at the crossings of the ranges that no corner covers |
 
 The datasheet is doc/datasheet.rst. Its electrical table, doc/datasheet_table.rst, is written by doc/datasheet_table.py from the values of a `signoff run`.
 
-The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists, and compares the fitted model with the transistors on PSRR at 1 MHz. The sequencer's self-checking testbench and reset test are in benches/seq/, and its stock-flow script in flow/.
+The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists. It compares the fitted model with the transistors on PSRR at 1 MHz and from 1 to 10 MHz, at the other load and with the rail lowered to 1.30 and 1.25 V at the input pin, and prints the fit's own residuals. The sequencer's self-checking testbench and reset test are in benches/seq/, and its stock-flow script in flow/.
 
 CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model from source, runs `signoff run` on each configuration in signoff/, prints the open items and then calls `make test`.
 

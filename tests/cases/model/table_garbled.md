@@ -1,0 +1,1 @@
+model_agreement typical 0.0150 dB met
