@@ -16,14 +16,23 @@ ROOT = Path(__file__).resolve().parent.parent
 # Figures that come from the logic, the flow or the model, not from the
 # transistors of the core
 SOURCES = {
-    "model_agreement": "model against extracted",
-    "sequencer_bench": "RTL in Icarus",
-    "sequencer_reset": "RTL in Icarus",
-    "flow_routed":     "stock flow, routed",
-    "flow_setup_slow": "stock flow, routed",
-    "flow_hold_slow":  "stock flow, routed",
-    "flow_setup_fast": "stock flow, routed",
-    "flow_hold_fast":  "stock flow, routed",
+    "model_agreement":            "model against extracted",
+    "model_agreement_1m_to_10m":  "model against extracted",
+    "model_agreement_off_fit":    "model against extracted",
+    "model_fit_ota_supply":       "model fit to extracted blocks",
+    "model_fit_pass_load":        "model fit to extracted blocks",
+    "model_fit_pass_second_load": "model fit to extracted blocks",
+    "model_fit_pass_dropout":     "model fit to extracted blocks",
+    "model_fit_switch":           "model fit to extracted blocks",
+    "model_fit_pass_feed":        "model fit to extracted blocks",
+    "model_fit_ota_knee":         "model fit to extracted blocks",
+    "sequencer_bench":            "RTL in Icarus",
+    "sequencer_reset":            "RTL in Icarus",
+    "flow_routed":                "stock flow, routed",
+    "flow_setup_slow":            "stock flow, routed",
+    "flow_hold_slow":             "stock flow, routed",
+    "flow_setup_fast":            "stock flow, routed",
+    "flow_hold_fast":             "stock flow, routed",
 }
 CORE = "extracted core"
 
