@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ldomeas.model import (BOLTZMANN_OVER_CHARGE, HOLD_CONDUCTANCE, HOLD_KNEE, ModelError, amplifier_drive, fit_floor,
-                           fit_knee, fit_pass_law, fit_switch, floor_current, follow_rail, pass_current,
-                           pass_small_signal, psrr_db, quantity, saturation_through, switch_for, switch_resistance,
-                           worst_deviation)
+from ldomeas.model import (BOLTZMANN_OVER_CHARGE, HOLD_CONDUCTANCE, HOLD_KNEE, ModelError, amplifier_drive,
+                           fit_floor, fit_knee, fit_pass_law, fit_switch, floor_current, follow_rail, held_up,
+                           pass_current, pass_small_signal, psrr_db, quantity, saturation_through, switch_for,
+                           switch_resistance, worst_deviation)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
@@ -134,7 +134,8 @@ def fitted():
         return {"current": current, "gm": gm, "gds": gds, "vsg": vsg, "vsd": vsd, "vin": vin}
 
     step = 1e-4
-    line = float(switch_resistance(LAW["vin_op"] + step, LAW) - switch_resistance(LAW["vin_op"] - step, LAW)) / (2 * step)
+    rise = switch_resistance(LAW["vin_op"] + step, LAW) - switch_resistance(LAW["vin_op"] - step, LAW)
+    line = float(rise) / (2 * step)
     sweeps = {"load": sweep(np.linspace(0.3, 0.62, 10), 0.59, 1.79),
               "line": sweep(np.linspace(0.52, 0.76, 10), np.linspace(0.58, 0.085, 10), np.linspace(1.79, 1.24, 10)),
               "floor": sweep(np.linspace(1.36, 0.78, 6), np.linspace(0.03, 0.085, 6), np.linspace(1.79, 1.19, 6))}
@@ -228,7 +229,8 @@ def test_knee_round_trip():
     assert misfit < 0.01
 
 
-@pytest.mark.parametrize("drive", [np.zeros(6), np.array([0, 0, 0, 0, 0, 1e-6]), np.array([0, 0, np.nan, 0, 1e-7, 1e-6])])
+@pytest.mark.parametrize("drive", [np.zeros(6), np.array([0, 0, 0, 0, 0, 1e-6]),
+                                   np.array([0, 0, np.nan, 0, 1e-7, 1e-6])])
 def test_knee_without_a_knee_fails(drive):
     with pytest.raises(ModelError):
         fit_knee(np.linspace(-0.3, -0.05, 6), drive, -0.9)
@@ -319,3 +321,44 @@ def test_spectra_write_nothing_for_a_refused_fit(tmp_path):
 
     assert spectra.main(["spectra.py", str(fits), str(records)]) == 1
     assert not records.exists()
+
+
+#------------------------------------------------------------------------------
+# inputs the fit leaves out or cannot read
+#------------------------------------------------------------------------------
+def test_psrr_run_reads_its_table_and_point():
+    log = (CASES / "psrr_point.log").read_text()
+    freq, psrr, vin, vout = run.read_psrr(CASES, "psrr_point.dat", log, "vin", "vout")
+
+    assert psrr == pytest.approx([26.0206, 20.0, 10.0], abs=1e-3)
+    assert run.at_db((freq, psrr), 1e6) == pytest.approx(20.0)
+    assert (vin, vout) == (1.3000012, 1.1988512)
+
+
+@pytest.mark.parametrize("table, log", [("absent.dat", "psrr_point.log"), ("psrr_point.dat", "psrr_point_garbled.log")])
+def test_psrr_run_with_a_missing_table_or_garbled_point_fails(table, log):
+    with pytest.raises((ModelError, run.WrdataError)):
+        run.read_psrr(CASES, table, (CASES / log).read_text(), "vin", "vout")
+
+
+def test_points_where_the_output_fell_are_left_out():
+    sweep = {"vin": np.array([1.4, 1.3, 1.2]), "vout": np.array([1.2, 0.61, 0.59])}
+
+    assert held_up(sweep, 1.2)["vin"].tolist() == [1.4, 1.3]
+
+
+def test_a_sweep_without_the_output_fails():
+    with pytest.raises(ModelError):
+        held_up({"vin": np.array([1.4, 1.3])}, 1.2)
+
+
+def test_switch_line_of_a_lost_value_fails():
+    feed = np.full(11, 1e-6, dtype=complex)
+    feed[3] = np.nan
+    with pytest.raises(ModelError):
+        fit_switch(FREQ, feed, np.full(11, 2e-6), 2e-6, 3e-7, 3e-4, (1e3, 1e5))
+
+
+def test_amplifier_drive_needs_every_node():
+    with pytest.raises(KeyError):
+        amplifier_drive({"offset": 0.0}, {"vin": np.array([1.8]), "amp": np.array([0.9])})

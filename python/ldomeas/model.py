@@ -509,10 +509,10 @@ def pass_current(vsg, vsd, vin, law, thermal):
 
 def pass_small_signal(vsg, vsd, vin, law, thermal, step=1e-5):
     """(current, gm, gds) of the law, by central differences."""
-    current = float(pass_current(vsg, vsd, vin, law, thermal))
-    gm = float(pass_current(vsg + step, vsd, vin, law, thermal) - pass_current(vsg - step, vsd, vin, law, thermal)) / (2 * step)
-    gds = float(pass_current(vsg, vsd + step, vin, law, thermal) - pass_current(vsg, vsd - step, vin, law, thermal)) / (2 * step)
-    return current, gm, gds
+    def at(gate, drain):
+        return float(pass_current(vsg + gate, vsd + drain, vin, law, thermal))
+
+    return at(0, 0), (at(step, 0) - at(-step, 0)) / (2 * step), (at(0, step) - at(0, -step)) / (2 * step)
 
 
 def _bisect(function, low, high, steps=200):
@@ -810,7 +810,8 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
     """
     if missing := [(row, column) for row in (*PORTS, "sink") for column in PORTS if (row, column) not in y]:
         raise ModelError(f"admittances missing: {missing[:3]}")
-    if missing := [("vout_pass", column) for column in SECOND_PORTS if ("vout_pass", column) not in second.get("y", {})]:
+    other = second.get("y", {})
+    if missing := [("vout_pass", column) for column in SECOND_PORTS if ("vout_pass", column) not in other]:
         raise ModelError(f"second-load admittances missing: {missing[:3]}")
     if missing := [name for name in ("load", "line", "floor") if name not in sweeps]:
         raise ModelError(f"sweeps missing: {', '.join(missing)}")
@@ -943,8 +944,10 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
     # it rests with the reference out of reach, so each floor is lowered
     # until every point of the line sweep clears it by a few hold knees.
     change = np.asarray(line["vin"]) - op["vin"]
-    amp_floor -= max(0.0, float(np.max(amp_floor + amp_floor_line * change - np.asarray(line["amp"]))) + 3 * HOLD_KNEE)
-    gate_floor -= max(0.0, float(np.max(gate_floor + gate_floor_line * change - np.asarray(line["gate"]))) + 3 * HOLD_KNEE)
+    below = np.max(amp_floor + amp_floor_line * change - np.asarray(line["amp"]))
+    amp_floor -= max(0.0, float(below) + 3 * HOLD_KNEE)
+    below = np.max(gate_floor + gate_floor_line * change - np.asarray(line["gate"]))
+    gate_floor -= max(0.0, float(below) + 3 * HOLD_KNEE)
     linear = np.abs(np.asarray(line["fb"]) - np.asarray(line["ref"]) - parameters["offset"]) <= LINEAR_INPUT
     line = {key: np.asarray(value)[linear] for key, value in line.items()}
     drive = amplifier_drive(parameters, line)
@@ -979,8 +982,9 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
         "pass_current_ua": i_array * 1e6, "pass_gm_ms": gm_pass * 1e3, "pass_ro_kohm": 1e-3 / gds_pass,
         "pass_gm_ro": gm_pass / gds_pass, "pass_gate_pf": (c_gs + c_gd) * 1e12,
         "pass_second_load_ua": i_second * 1e6, "pass_second_gm_ro": gm_second / gds_second,
-        "pass_slope": law["slope"], "pass_clm_per_v": law["clm"], "pass_clm_v": law["v_clm"], "pass_theta_per_v": law["theta"], "pass_soft": law["soft"],
-        "switch_ohm": law["r_switch"], "switch_v": law["v_switch"], "switch_ohm_per_v": switch_line, "sink_ua": op["i_sink"] * 1e6,
+        "pass_slope": law["slope"], "pass_clm_per_v": law["clm"], "pass_clm_v": law["v_clm"],
+        "pass_theta_per_v": law["theta"], "pass_soft": law["soft"], "switch_ohm": law["r_switch"],
+        "switch_v": law["v_switch"], "switch_ohm_per_v": switch_line, "sink_ua": op["i_sink"] * 1e6,
         "amp_floor_v": amp_floor, "gate_floor_v": gate_floor, "ota_knee_mv": knee_v * 1e3,
         "pass_law_error_pct": 100 * law_errors["load"], "pass_second_load_error_pct": 100 * law_errors["second"],
         "pass_dropout_error_pct": 100 * law_errors["dropout"], "switch_error_pct": 100 * switch_error,
