@@ -390,9 +390,9 @@ behind the switch.
        with the array, since its gate sits at VSS
    * - OTA output
      - pushed up by Gk Vk F(d / Vk) + 10 mS x 2 mV x F(d / 2 mV), with d the
-       floor less the output and the floor Vf0 + kf (VIN - VINop); the part
+       floor less the output and the floor Vf0 + kf (VIN - VINop). The part
        that the small-signal branches already carry at the operating point
-       is taken off
+       is taken off.
    * - pass gate
      - the same hold of 10 mS over 2 mV at its own floor, which also follows
        VIN
@@ -412,8 +412,9 @@ out of reach, lowered where the OTA swings below them with its input nearer
 balance, and the OTA's knee from the sweep with VREF held, where its input is
 within 0.1 V of balance. Points at which the output has fallen below half its
 set value are left out of every fit. Nothing in the fit bounds the gate's
-tracking of VIN or the law's shape over the load, so a gate driven beyond VIN
-or a changed light-load array is taken in by refitting.
+tracking of VIN or the law's shape over the load, so a pass gate that moves
+by more than the rail's ripple, or an array that changes below 50 uA, is
+taken in by refitting.
 
 The bench runs the fitted card and the transistors in the frame of the psrr
 bench, at the fit, at the other load (50 uA for a 500 uA card and back) and
