@@ -11,15 +11,17 @@ Ren    enp  en_bias 1k
 *------------------------------------------------------------------------------
 * bias block and next-stage diodes
 *------------------------------------------------------------------------------
-Xdut   vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ldo_bias
+Xdut   vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ib_ff ldo_bias
 XLota  dota dota vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLbuf  dbuf dbuf vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLlim  dlim dlim vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLpg   dpg  dpg  vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLff   dff  dff  vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vota   dota ib_ota 0
 Vbuf   dbuf ib_buf 0
 Vlim   dlim ib_lim 0
 Vpg    dpg  ib_pg  0
+Vff    dff  ib_ff  0
 
 * Gear integration: the trapezoidal rule rings in the junction charges and
 * makes the branch current alternate from step to step by 20%.

@@ -20,8 +20,9 @@ Bib   ib 0 I = 1u*tanh(max(V(ib), 0)/0.05)
 .include spice/ldo_pass.spice
 Vset  set 0 dc 0.5 ac 1
 Rset  set in 1k
-Xdut  vin 0 in gate ib en ldo_buffer
-Xpass vin 0 gate vout vout en ldo_pass
+Xdut  vin 0 in gate ib ibf en ldo_buffer
+Xpass vin 0 gate vout vout en 0 ib ldo_pass
+Bibf  ibf 0 I = 1u*tanh(max(V(ibf), 0)/0.05)
 Vout  vout 0 1.2
 
 .control

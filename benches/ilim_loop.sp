@@ -27,13 +27,13 @@ Rl2   cd_s ilim2   1k
 *------------------------------------------------------------------------------
 * the core's blocks, with the clamp connection broken
 *------------------------------------------------------------------------------
-Xbias vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ldo_bias
+Xbias vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ib_ff ldo_bias
 Xota  vin 0 ref fb x ib_ota en_amp ldo_ota
 Xcomp x vin ldo_comp
-Xbuf  vin 0 x gate ib_buf en_amp ldo_buffer
-Xpass vin 0 gate vout sense en_amp ldo_pass
+Xbuf  vin 0 x gate ib_buf ib_ff en_amp ldo_buffer
+Xpass vin 0 gate vout sense en_amp rep ib_buf ldo_pass
 Xdiv  vout fb 0 en_bias ldo_divider
-Xilim vin 0 sense vout y ilim0 ilim1 ilim2 ib_lim en_amp ldo_ilim
+Xilim vin 0 sense vout y ilim0 ilim1 ilim2 ib_lim en_amp rep ldo_ilim
 Xpg   vin 0 ref fb ib_pg en_bias pgood ldo_pgood
 
 * the core's estimated wire loads
@@ -45,6 +45,8 @@ Cw_ib_ota ib_ota 0   20f
 Cw_ib_buf ib_buf 0   20f
 Cw_ib_lim ib_lim 0   20f
 Cw_ib_pg  ib_pg  0   20f
+Cw_rep    rep    0   20f
+Cw_ib_ff  ib_ff  0   20f
 
 * load
 XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158

@@ -12,6 +12,7 @@ Vin   vin  0 {vdd}
 Ven   en   0 {vdd}
 Iota  ib   0 1u
 Ibuf  ibuf 0 1u
+Ibff  ibff 0 1u
 Vref  vr   0 {vref}
 Rref  vr   inp 10k
 
@@ -20,7 +21,7 @@ Rref  vr   inp 10k
 *------------------------------------------------------------------------------
 Xdut  vin 0 inp inm out ib en ldo_ota
 Xcomp out vin ldo_comp
-Xbuf  vin 0 out gate ibuf en ldo_buffer
+Xbuf  vin 0 out gate ibuf ibff en ldo_buffer
 Cgate gate 0 0.5p
 
 *------------------------------------------------------------------------------

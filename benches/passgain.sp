@@ -10,7 +10,7 @@
 *------------------------------------------------------------------------------
 Vin   vin  0 {vdd}
 Ven   en   0 {vdd}
-Xpass vin 0 gate vout sense en ldo_pass
+Xpass vin 0 gate vout sense en 0 vin ldo_pass
 Vsen  sense vout 0
 Iload vout 0 {iload}
 Vset  set  0 1.2

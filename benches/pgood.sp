@@ -21,12 +21,13 @@ Vhalf half 0   {vdd/2}
 *------------------------------------------------------------------------------
 * bias and comparator
 *------------------------------------------------------------------------------
-Xbias vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ldo_bias
+Xbias vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ib_ff ldo_bias
 Xpg   vin 0 ref fb ib_pg en_bias pgood ldo_pgood
 Cw_ib_pg ib_pg 0 20f
 Rota  vin ib_ota 100k
 Rbuf  vin ib_buf 100k
 Rlim  vin ib_lim 100k
+Rff   vin ib_ff  100k
 
 .tran 50n {5u + 2*sweep}
 

@@ -22,13 +22,13 @@ Rl2   en   ilim2   1k
 * Wired as in ldo_core, except that the current limit's clamp output is held
 * by its own source instead of driving the OTA output, so the limit cannot set
 * the low end. VOUT is held at 1.2 V so that the pass can carry any current.
-Xbias vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ldo_bias
+Xbias vin 0 en_bias ib_ota ib_buf ib_lim ib_pg ib_ff ldo_bias
 Xota  vin 0 ref fb out ib_ota en_amp ldo_ota
 Xcomp out vin ldo_comp
-Xbuf  vin 0 out gate ib_buf en_amp ldo_buffer
-Xpass vin 0 gate vout sense en_amp ldo_pass
+Xbuf  vin 0 out gate ib_buf ib_ff en_amp ldo_buffer
+Xpass vin 0 gate vout sense en_amp rep ib_buf ldo_pass
 Xdiv  vsense fb 0 en_bias ldo_divider
-Xilim vin 0 sense vout clamp ilim0 ilim1 ilim2 ib_lim en_amp ldo_ilim
+Xilim vin 0 sense vout clamp ilim0 ilim1 ilim2 ib_lim en_amp rep ldo_ilim
 Xpg   vin 0 ref fb ib_pg en_bias pgood ldo_pgood
 
 * the core's estimated wire loads
@@ -40,6 +40,8 @@ Cw_ib_ota ib_ota 0   20f
 Cw_ib_buf ib_buf 0   20f
 Cw_ib_lim ib_lim 0   20f
 Cw_ib_pg  ib_pg  0   20f
+Cw_rep    rep    0   20f
+Cw_ib_ff  ib_ff  0   20f
 
 Vsense vsense 0 1.2
 Vout   vout   0 1.2

@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
-* ldo_bias.spice : beta-multiplier bias with four current sinks
+* ldo_bias.spice : beta-multiplier bias with five current sinks
 *------------------------------------------------------------------------------
-.subckt ldo_bias VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM IB_PG
+.subckt ldo_bias VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM IB_PG IB_FF
 
 * enable inverter
 XMIP ENB EN_BIAS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -69,6 +69,8 @@ XMO3 O3     VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMK3 IB_LIM VCN O3  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO4 O4     VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK4 IB_PG  VCN O4  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO5 O5     VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK5 IB_FF  VCN O5  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 Cw_VBN VBN VSS 5f

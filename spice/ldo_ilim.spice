@@ -2,7 +2,7 @@
 * ldo_ilim.spice  replica current limit with integrating clamp
 * ============================================================================
 
-.subckt ldo_ilim VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN
+.subckt ldo_ilim VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN NREP
 
 * ----------------------------------------------------------------------------
 * Control inverters

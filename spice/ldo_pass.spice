@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
 * ldo_pass.spice : pass array, replica finger and disconnect switch
 *------------------------------------------------------------------------------
-.subckt ldo_pass VIN VSS GATE VOUT SENSE EN
+.subckt ldo_pass VIN VSS GATE VOUT SENSE EN REP IBB
 
 * enable inverter
 XMIP ENB EN VIN  VIN sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,14 +20,23 @@ XMP VOUT GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=32 ad=1.45 as=1.4
 * Same size and bin as one array finger, so the ratio is the finger count.
 XMR SENSE GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* leakage-tracking minimum load
-* Four off fingers of the array's own size sense its leakage, and the NMOS
-* mirror draws ten times the array's own off current from VOUT. Hot and fast,
-* the pass then never runs below about 0.2 mA, so its gate stays 0.2 V below
-* VIN and the follower and OTA keep their saturation margins. At typical the
-* load is under 1 uA.
-XML LK VSW VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMLD LK LK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLO VOUT LK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* load-gated minimum load
+* At no load the pass must still carry enough current that its gate stays
+* below VIN - 0.2 V (follower and OTA margins) and the loop keeps its phase
+* margin. LK sums four off fingers of the array's own size (its leakage, which
+* grows hot and fast) and a 0.5 uA floor from the follower's bias mirror; XMLO
+* draws 20 times that from VOUT. XMLG, half of the current limit's replica
+* sink (REP), takes 1/64 of the pass current back out of LK, so the load
+* fades out as the real load rises and is off above about 30 uA plus 64 times
+* the leakage. At 0.5 mA the ground current is then the bias alone at every
+* corner, where an always-on load of ten times the leakage drew 0.56 mA at
+* fs_hot. Ratio 20 and not more: at 80 the gated load's own gain around the
+* loop cost 20 degrees of no-load phase margin.
+XML  LK VSW VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLF LK IBB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLD LK LK  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, w 16 l 2: half of XMRD (w 32 l 2) in the current limit.
+XMLG LK REP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMLO VOUT LK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ldo_pass
