@@ -1,4 +1,4 @@
-* iq.sp : ground current at 0.5 mA, from a transient
+* iq.sp : input and ground current at a steady load, from a transient
 .include spice/ldo_core.spice
 .param iload=500u
 .csparam cres={creservoir}
@@ -34,7 +34,9 @@ meas tran input_a avg i(vrail) from=6u to=10u
 meas tran reservoir_v find v(vin) at=6u
 meas tran reservoir_end_v find v(vin) at=10u
 let charge_a = cres*(reservoir_end_v - reservoir_v)/4u
-let ground = 1e6*(-input_a - charge_a - load)
+let input = 1e6*(-input_a - charge_a)
+let ground = input - 1e6*load
+echo "input_ua = $&input"
 echo "ground_ua = $&ground"
 .endc
 .end
