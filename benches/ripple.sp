@@ -25,20 +25,35 @@ Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Iload vout 0 {iload}
 
-* Small signal first, then 50 mV peak to peak, read over the last five
-* cycles once the feed-forward filter (1.5 us) and the loop have settled.
+* Small signal first, then 50 mV peak to peak. The fundamental at VIN and
+* VOUT is taken over the last five cycles, once the feed-forward filter
+* (1.5 us) and the loop have settled, and the peak-to-peak ratio beside it
+* counts the harmonics too.
 .control
 save v(vin) v(vout)
 op
-ac lin 1 1meg 1meg
+ac dec 20 100k 10meg
 let ac_db = db(v(vin)/v(vout))
 meas ac ac_1m_db find ac_db at=1meg
+set small = $&ac_1m_db
 tran 1n 20u 0 1n
 meas tran vin_pp pp v(vin) from=15u to=20u
 meas tran vout_pp pp v(vout) from=15u to=20u
-let large = 20*log10(vin_pp/vout_pp)
-let gap = abs(large - ac_1m_db)
+let peak = 20*log10(vin_pp/vout_pp)
+set peak_db = $&peak
+linearize v(vin) v(vout)
+let first = 15000
+let last = 19999
+let t = time[first,last]
+let w = 2*pi*1e6
+let vi = v(vin)[first,last]
+let vo = v(vout)[first,last]
+let in_amp = 2*sqrt(mean(vi*sin(w*t))^2 + mean(vi*cos(w*t))^2)
+let out_amp = 2*sqrt(mean(vo*sin(w*t))^2 + mean(vo*cos(w*t))^2)
+let large = 20*log10(in_amp/out_amp)
+let gap = abs(large - $small)
 echo "large_1m_db = $&large"
+echo "large_pp_db = $peak_db"
 echo "large_gap_db = $&gap"
 .endc
 .end

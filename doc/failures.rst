@@ -345,3 +345,100 @@ Fix
    1.23 mA at sf_cold and up to 1.93 mA at fs_hot, 3.7 to 3.9 times the
    largest load hot and fast, and the release peak stays at 1.27 V or below
    (overload bench).
+
+20. Injection capacitor with its gate on ground
+-----------------------------------------------
+
+The first cut of the ripple injection in ldo_buffer had its capacitor on
+the wrong pins, and the injection fingers' gate was not held still above
+the low pass's corner.
+
+Cause
+   The NMOS capacitor of the injection low pass was written with its drain
+   on the filtered node and its gate on VSS. The node then saw only a
+   junction of a few femtofarads, the corner moved above 10 MHz, and the
+   injection fingers' gate followed VIN instead of holding still.
+
+Fix
+   Gate on the filtered node IBX, source, drain and body on VSS, so the
+   inverted channel gives about 4.8 pF. The corner is near 110 kHz and PSRR
+   at 1 MHz is at least 20.19 dB at every corner (psrr bench, five corners).
+
+21. Injection low pass loading the follower's bias mirror
+---------------------------------------------------------
+
+The injection fingers' low pass was first fed from the follower's own
+bias diode, and the review of the output-stage plan (case P1) showed the
+resistor loading that diode.
+
+Cause
+   The 300 kohm resistor and its capacitor hung on the diode node that also
+   biases the 25 source fingers, so that node's impedance, and with it the
+   follower's current, moved near the low pass's corner.
+
+Fix
+   The injection fingers get a diode of their own (XMDF), fed from a fifth
+   sink of ldo_bias (IB_FF), with its own power-down pull-up.
+
+22. Follower source throttled at light load
+-------------------------------------------
+
+Three circuits tried to cut the follower's and minimum load's current at no
+load so that the input current with no load falls to 100 uA at fs_hot. Each
+met that current and lost the loop.
+
+Cause
+   1. An lvt diode from GATE that cut the follower's source as the gate
+      rose drew 51 uA at fs_hot with no load, but the follower's pole fell
+      with its current and the no-load phase margin was 28.6 degrees at
+      fs_hot and 35.6 at fast_hot (loop bench, iload 0).
+   2. A regular-threshold mirror diode fed from a replica follower gave
+      36.7 degrees at fs_hot with no load (loop bench, iload 0).
+   3. A throttle scaled by the replica's current gave 61 degrees at full
+      load, but at no load the output rose to 1.86 to 1.91 V at fs_hot
+      (lightload bench). A unity-gain shift in the gate drive cannot both
+      cut the source at no load and keep it in saturation at full load: it
+      needs at least 0.5 V of Vsg change where 0.33 V is available. An ideal
+      slow-gated split of the pass switch, tried as a bound, cost the
+      light-load margin as well and gave a 300 mV step.
+
+Fix
+   None that holds the loop. The follower keeps its fixed 14 uA and the
+   minimum load is gated by the pass current instead (failure 23). The
+   input current with no load is 157.8 uA at fs_hot and 105.2 uA at
+   fast_hot, over the project's 100 uA row, which stays open with these
+   three attempts.
+
+23. Gated minimum load too strong for the loop
+----------------------------------------------
+
+The first load-gated minimum load kept the old ratio, eighty times the four
+sense fingers' leakage, and the no-load phase margin fell to 27 degrees at
+typical (loop bench, iload 0).
+
+Cause
+   The gated load is a second path around the loop: the pass current sets
+   the load through the replica, and the load sets the pass current. At a
+   ratio of 80 its gain at no load was well above one.
+
+Fix
+   Ratio 20 with a 0.5 uA floor from the follower's bias mirror, and the
+   gate at half the current limit's replica sink (1/64 of the pass current).
+   The no-load phase margin is then at least 48.6 degrees (loop bench,
+   iload 0, five corners).
+
+24. Wake run voided by a time reversal in the Icarus shim
+---------------------------------------------------------
+
+With the injection path in place, the wake bench stopped with "time reversal
+in Icarus Shim VPI" at 9.5 us at slow_cold and sf_cold, and signoff voided
+the runs.
+
+Cause
+   A transient step that ngspice rejected inside a clock edge took it back
+   behind the time that d_cosim had already advanced Icarus to. The new
+   nodes changed the step control enough to land a rejection there.
+
+Fix
+   The wake bench limits its step to 2 ns and runs to 35.5 us. All five
+   corners then complete (wake bench, slow_cold, sf_cold and typical).
