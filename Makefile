@@ -112,10 +112,11 @@ crossings: cosim gds
 	done
 
 # Datasheet curves from benches/curves.toml, plotted by doc/plot_curves.py
-CURVE_RUNS := psrr_curve:typical psrr_curve:slow_cold psrr_curve:fast_hot \
+CURVE_RUNS := psrr_curve:typical psrr_curve:sf_cold psrr_curve:fs_hot \
               loop_curve:typical \
               step_curve:typical step_curve:slow_cold step_curve:fast_hot \
-              wake_curve:typical pd_curve:fast_hot
+              wake_curve:typical pd_curve:fast_hot \
+              iq_curve:typical iq_curve:fs_hot
 
 curves: cosim gds
 	@mkdir -p build/curves

@@ -3,7 +3,8 @@
 #------------------------------------------------------------------------------
 # Made by `make curves`, which runs the benches of benches/curves.toml into
 # build/curves and then this script. It writes doc/curves/psrr.png, loop.png,
-# step.png, wake.png and pd_temperature.png, committed beside it.
+# step.png, wake.png, pd_temperature.png and ground_current.png, committed
+# beside it.
 import argparse
 import io
 import sys
@@ -27,16 +28,20 @@ from ldomeas.wrdata import WrdataError, read_wrdata, read_wrdata_real  # noqa: E
 #------------------------------------------------------------------------------
 # runs and picture size
 #------------------------------------------------------------------------------
-PSRR_CORNERS = ("typical", "slow_cold", "fast_hot")
+PSRR_CORNERS = ("typical", "sf_cold", "fs_hot")
+RAILS        = ("1.6", "1.95")
 LOOP_CORNERS = ("typical",)
 STEP_CORNERS = ("typical", "slow_cold", "fast_hot")
 WAKE_CORNER  = "typical"
 PD_CORNER    = "fast_hot"
+IQ_CORNERS   = ("typical", "fs_hot")
+IQ_COLUMNS   = {"ground_cold_a": "-20 °C", "ground_room_a": "27 °C", "ground_hot_a": "85 °C"}
 LOADS        = ("50u", "500u")
 
 FIGURE_INCHES = (8.0, 5.0)
 DPI           = 100
-COLOURS       = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+COLOURS       = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red",
+                 "sf_cold": "tab:cyan", "fs_hot": "tab:orange"}
 LINES         = {"50u": "--", "500u": "-"}
 LOAD_LABELS   = {"50u": "50 µA", "500u": "0.5 mA"}
 PALETTE       = 128
@@ -141,10 +146,11 @@ def corner_label(corner):
 
 def load_psrr(runs, corner):
     curves = {}
-    for load in LOADS:
-        path = run_folder(runs, "psrr_curve", corner) / f"psrr_{load}.dat"
-        freq, vectors = read_wrdata(path)
-        curves[load] = (freq, psrr_db(vector(vectors, "v(vin)", path), vector(vectors, "v(vout)", path)))
+    for rail in RAILS:
+        for load in LOADS:
+            path = run_folder(runs, "psrr_curve", corner) / f"psrr_{load}_{rail}.dat"
+            freq, vectors = read_wrdata(path)
+            curves[rail, load] = (freq, psrr_db(vector(vectors, "v(vin)", path), vector(vectors, "v(vout)", path)))
     return curves
 
 
@@ -193,6 +199,15 @@ def load_pd(runs, corner):
     return temperature, current
 
 
+def load_iq(runs, corner):
+    path = run_folder(runs, "iq_curve", corner) / "iq_load.dat"
+    load, vectors = read_wrdata_real(path)
+    columns = {name: vector(vectors, name, path) for name in IQ_COLUMNS}
+    if any(np.any(values <= 0) for values in columns.values()):
+        raise CurveError(f"{path}: a ground current is not positive")
+    return load, columns
+
+
 #------------------------------------------------------------------------------
 # pictures
 #------------------------------------------------------------------------------
@@ -211,17 +226,20 @@ def save(figure, out, name):
 
 
 def plot_psrr(psrr, table, out):
-    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
-    for name, curves in psrr.items():
-        for load, (freq, values) in curves.items():
-            axes.semilogx(freq, values, LINES[load], color=COLOURS[name],
-                          label=f"{corner_label(table[name])}, {LOAD_LABELS[load]}")
-    axes.set_xlim(10, 100e6)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("PSRR referred to VIN (dB)")
-    axes.set_title("Supply rejection, 50 pF load")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8, loc="lower left")
+    figure, panels = plt.subplots(1, len(RAILS), sharey=True, figsize=(FIGURE_INCHES[0] * 1.5, FIGURE_INCHES[1]))
+    for axes, rail in zip(panels, RAILS):
+        for name, curves in psrr.items():
+            for load in LOADS:
+                freq, values = curves[rail, load]
+                axes.semilogx(freq, values, LINES[load], color=COLOURS[name],
+                              label=f"{name} ({table[name]['process']}, {table[name]['temp']:g} °C), {LOAD_LABELS[load]}")
+        axes.set_xlim(10, 100e6)
+        axes.set_xlabel("Frequency (Hz)")
+        axes.set_title(f"VIN {rail} V")
+        axes.grid(True, which="both", alpha=0.3)
+    panels[0].set_ylabel("PSRR referred to VIN (dB)")
+    panels[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Supply rejection, 50 pF load")
     save(figure, out, "psrr.png")
 
 
@@ -307,14 +325,29 @@ def plot_pd(pd, corner, out):
     save(figure, out, "pd_temperature.png")
 
 
+def plot_iq(iq, table, out):
+    figure, axes = plt.subplots(figsize=FIGURE_INCHES)
+    styles = dict(zip(IQ_COLUMNS, (":", "-", "--")))
+    for name, (load, columns) in iq.items():
+        for column, label in IQ_COLUMNS.items():
+            axes.plot(load * 1e6, columns[column] * 1e6, styles[column], marker="o", markersize=3,
+                      color=COLOURS[name], label=f"{name} ({table[name]['process']}, {table[name]['vdd']:g} V), {label}")
+    axes.set_xlabel("Load (µA)")
+    axes.set_ylabel("Ground current, input less load (µA)")
+    axes.set_title("Ground current against load and temperature")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, out, "ground_current.png")
+
+
 #------------------------------------------------------------------------------
 # figures read off the curves
 #------------------------------------------------------------------------------
-def report(psrr, loop, step, wake, pd):
+def report(psrr, loop, step, wake, pd, iq):
     rows = []
     for name, curves in psrr.items():
-        for load, (freq, values) in curves.items():
-            rows.append((f"PSRR at 1 MHz, {name}, {load}", at_frequency(freq, values, 1e6), "dB"))
+        for (rail, load), (freq, values) in curves.items():
+            rows.append((f"PSRR at 1 MHz, {name}, {load}, {rail} V", at_frequency(freq, values, 1e6), "dB"))
     for name, curves in loop.items():
         for load, (_, _, result) in curves.items():
             rows.append((f"phase margin, {name}, {load}", result.phase_margin_deg, "deg"))
@@ -328,6 +361,9 @@ def report(psrr, loop, step, wake, pd):
     temperature, current = pd
     for k in (0, -1):
         rows.append((f"power-down input at {temperature[k]:g} C, {PD_CORNER}", current[k] * 1e6, "uA"))
+    for name, (load, columns) in iq.items():
+        for k in (0, -1):
+            rows.append((f"ground current at {load[k] * 1e6:g} uA, 85 C, {name}", columns["ground_hot_a"][k] * 1e6, "uA"))
     width = max(len(row[0]) for row in rows)
     for label, value, unit in rows:
         print(f"{label:<{width}}  {value:10.4g} {unit}")
@@ -343,7 +379,7 @@ def main(argv):
     # every curve is read before any picture is written
     try:
         table = corners(args.config)
-        needed = set(PSRR_CORNERS + LOOP_CORNERS + STEP_CORNERS + (WAKE_CORNER, PD_CORNER))
+        needed = set(PSRR_CORNERS + LOOP_CORNERS + STEP_CORNERS + IQ_CORNERS + (WAKE_CORNER, PD_CORNER))
         if missing := sorted(needed - set(table)):
             raise CurveError(f"{args.config}: no corner {', '.join(missing)}")
         psrr = {name: load_psrr(args.runs, name) for name in PSRR_CORNERS}
@@ -351,6 +387,7 @@ def main(argv):
         step = {name: load_step(args.runs, name) for name in STEP_CORNERS}
         wake = load_wake(args.runs, table[WAKE_CORNER])
         pd = load_pd(args.runs, PD_CORNER)
+        iq = {name: load_iq(args.runs, name) for name in IQ_CORNERS}
     except (CurveError, LoopError, WrdataError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1
@@ -361,7 +398,8 @@ def main(argv):
     plot_step(step, table, args.out)
     plot_wake(wake, table[WAKE_CORNER], args.out)
     plot_pd(pd, table[PD_CORNER], args.out)
-    report(psrr, loop, step, wake, pd)
+    plot_iq(iq, table, args.out)
+    report(psrr, loop, step, wake, pd, iq)
     return 0
 
 

@@ -1,4 +1,4 @@
-* psrr_curve.sp : supply rejection curves at the light and full load
+* psrr_curve.sp : supply rejection curves at both loads and rail ends
 .include spice/ldo_core.spice
 
 *------------------------------------------------------------------------------
@@ -27,19 +27,15 @@ Iload vout 0 500u
 save v(vin) v(vout)
 set wr_singlescale
 set wr_vecnames
+* light and full load at both ends of the rail
+foreach volts 1.6 1.95
+  alter vrail dc=$volts
+  foreach amperes 50u 500u
+    alter iload dc=$amperes
+    ac dec 40 10 100meg
+    wrdata psrr_{$amperes}_{$volts}.dat v(vin) v(vout)
+  end
+end
 
-* light load
-alter iload dc=50u
-ac dec 40 10 100meg
-wrdata psrr_50u.dat v(vin) v(vout)
-let psrr_db = db(v(vin)/v(vout))
-meas ac light_1m_db find psrr_db at=1meg
-
-* full load
-alter iload dc=500u
-ac dec 40 10 100meg
-wrdata psrr_500u.dat v(vin) v(vout)
-let psrr_db = db(v(vin)/v(vout))
-meas ac full_1m_db find psrr_db at=1meg
 .endc
 .end
