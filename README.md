@@ -4,7 +4,7 @@
 
 The sensor wake regulator is a capless low-dropout regulator hard macro in SKY130 (sky130A). It supplies 1.2 V at 50 uA to 0.5 mA to a pressure-sensor chip from a rectified RF rail of 1.6 to 1.95 V, over -20 to 85 C, with a 50 pF cap_mim_m3_1 load as its only output capacitance. Its main figure is supply rejection across the band of logic and rectifier ripple.
 
-A folded-cascode OTA with a PMOS input pair compares the divided output with a 0.6 V reference. Its output, its compensation network and a PMOS source follower are all referenced to VIN, and the follower drives the gate of a pfet_01v8_lvt pass array at L = 0.35 um. The pass gate therefore follows supply ripple with a low and constant drive impedance. A beta multiplier with a start-up branch biases every block. A replica finger of the pass array feeds a current limit whose threshold is stepped in three bits for soft start, and a release clamp beside it holds the output's slew when an overload ends. Four off fingers of the array sense its leakage and set a minimum load of about ten times that leakage, which is negligible at typical but keeps the pass gate below VIN where the lvt array leaks hot and fast. A SystemVerilog sequencer, run through ngspice d_cosim from a 1 MHz clock, releases the bias, then the OTA, then steps the limit, then raises READY once a power-good comparator on FB reports the output within its band.
+A folded-cascode OTA with a PMOS input pair compares the divided output with a 0.6 V reference. Its output, its compensation network and a PMOS source follower are all referenced to VIN, and the follower drives the gate of a pfet_01v8_lvt pass array at L = 0.35 um. The pass gate therefore follows supply ripple with a low and constant drive impedance. Three of the follower's 28 current-source fingers take their gate through a 110 kHz low pass, so above that corner they inject the rail ripple into the gate and move it about a tenth further than VIN. That cancels the ripple that the pass array's own output resistance passes to VOUT near dropout, and PSRR at 1 MHz rises from about 12 dB to 20 dB. A beta multiplier with a start-up branch biases every block. A replica finger of the pass array feeds a current limit whose threshold is stepped in three bits for soft start, and a release clamp beside it holds the output's slew when an overload ends. Four off fingers of the array sense its leakage and, with a 0.5 uA floor, set a minimum load of twenty times that sum, which keeps the pass gate below VIN where the lvt array leaks hot and fast. Half of the current limit's replica sink takes 1/64 of the pass current back out of it, so the minimum load fades as the real load rises and draws nothing at full load. A SystemVerilog sequencer, run through ngspice d_cosim from a 1 MHz clock, releases the bias, then the OTA, then steps the limit, then raises READY once a power-good comparator on FB reports the output within its band.
 
 The following diagram shows the blocks and the main signals.
 
@@ -17,7 +17,7 @@ The following diagram shows the blocks and the main signals.
   ▲                           ldo_comp      │ CLAMP                      │        │
   │                         (Rz, Cc to VIN) └──── ldo_ilim ◄─────────────┼────────┘
  ldo_divider ◄── VSENSE ◄─────────────────────────────────────────────────┘── 50 pF MIM + load
- ldo_bias ──► IB_OTA, IB_BUF, IB_LIM, IB_PG
+ ldo_bias ──► IB_OTA, IB_BUF, IB_LIM, IB_PG, IB_FF
  ldo_pgood (FB against VREF) ──► PGOOD ─┐
  ldo_por (VIN) ──► POR_N ───────────────┤
  CLK 1 MHz, EN ─────────────────────────┴─► ldo_seq ──► EN_BIAS, EN_AMP, ILIM<2:0>, READY
@@ -31,19 +31,19 @@ Each analog block is one hand-written SPICE subcircuit in spice/, and ldo_core w
 
 | Block | Function | Ports |
 |---|---|---|
-| ldo_bias | beta multiplier (res_high_po) with start-up branch, opened by EN_BIAS low | VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM IB_PG |
+| ldo_bias | beta multiplier (res_high_po) with start-up branch, opened by EN_BIAS low | VIN VSS EN_BIAS IB_OTA IB_BUF IB_LIM IB_PG IB_FF |
 | ldo_ota | folded cascode, PMOS input, cascode mirror to VIN, output pulled to VIN when off | VIN VSS INP INM OUT IB EN |
 | ldo_comp | Rz (res_high_po) in series with Cc (cap_mim_m3_1) from OUT to VIN | OUT VIN |
-| ldo_buffer | pfet_01v8_lvt source follower, body tied to its source in its own n-well, pass-gate tie to VIN when off | VIN VSS IN GATE IB EN |
-| ldo_pass | pfet_01v8 disconnect switch, pfet_01v8_lvt pass array of 5 um fingers, one replica finger, leakage-tracking minimum load | VIN VSS GATE VOUT SENSE EN |
+| ldo_buffer | pfet_01v8_lvt source follower, body tied to its source in its own n-well, ripple injection into GATE above 110 kHz from three source fingers biased by IBF, pass-gate tie to VIN when off | VIN VSS IN GATE IB IBF EN |
+| ldo_pass | pfet_01v8 disconnect switch, pfet_01v8_lvt pass array of 5 um fingers, one replica finger, leakage-tracking minimum load gated off by the replica current (REP) with a floor from the follower's mirror (IBB) | VIN VSS GATE VOUT SENSE EN REP IBB |
 | ldo_divider | res_high_po halves with cap_mim_m3_1 across each, opened by EN low | VSENSE FB VSS EN |
-| ldo_ilim | replica current against a 3-bit threshold on a 1 pF integrating node, clamp on the OTA output, release clamp that pulls the OTA output up when VOUT rises faster than about 1 V/us | VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN |
+| ldo_ilim | replica current against a 3-bit threshold on a 1 pF integrating node, clamp on the OTA output, release clamp that pulls the OTA output up when VOUT rises faster than about 1 V/us | VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN NREP |
 | ldo_pgood | comparator of FB against VREF with its trip built into the pair's width ratio (1.4 to 1.8 % below VREF) and hysteresis | VIN VSS VREF FB IB EN PGOOD |
 | ldo_por | delay on VIN with a Schmitt trigger, holds the sequencer in reset while the rail rises | VIN VSS POR_N |
 | ldo_core | wiring of the analog blocks above, with the VSENSE Kelvin pin | VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 PGOOD |
 | ldo_seq | wake-up sequencer in SystemVerilog | clk en por_n pgood en_bias en_amp ilim[2:0] ready |
 
-The ports differ from the architecture plan in four places. ldo_pass has a VSS pin for the inverter that drives its disconnect switch and for its leakage-tracking load. ldo_por is a block of its own, and ldo_seq has a por_n input, so that a rail rising with EN already high clears the sequencer just as EN low does. ldo_pgood is a block of its own, ldo_bias has a fourth sink for it, and ldo_core and ldo_seq carry its PGOOD output, because READY waits for the output to come within its band on a slow rail.
+The ports differ from the architecture plan in five places. ldo_buffer has IBF, the bias of its ripple-injection fingers' own diode. ldo_pass has a VSS pin for the inverter that drives its disconnect switch and for its leakage-tracking load, and REP and IBB for that load's gate and floor, with ldo_ilim's replica node brought out as NREP. ldo_por is a block of its own, and ldo_seq has a por_n input, so that a rail rising with EN already high clears the sequencer just as EN low does. ldo_pgood is a block of its own, ldo_bias has a fourth sink for it and a fifth for the follower's ripple injection, and ldo_core and ldo_seq carry its PGOOD output, because READY waits for the output to come within its band on a slow rail.
 
 ## 3 Results
 
