@@ -35,9 +35,9 @@ let mn1 = @m.xdut.xota.xmn1a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn1a.
 echo "margin_mn1_v = $&mn1"
 let mn2 = @m.xdut.xota.xmn2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn2a.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin_mn2_v = $&mn2"
-let mn3 = @m.xdut.xota.xmn3a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn3a.msky130_fd_pr__nfet_01v8[vdsat]
+let mn3 = @m.xdut.xota.xmn3a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xota.xmn3a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "margin_mn3_v = $&mn3"
-let mn4 = @m.xdut.xota.xmn4a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xota.xmn4a.msky130_fd_pr__nfet_01v8[vdsat]
+let mn4 = @m.xdut.xota.xmn4a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xota.xmn4a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 echo "margin_mn4_v = $&mn4"
 let mp1 = @m.xdut.xota.xmp1a.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xota.xmp1a.msky130_fd_pr__pfet_01v8[vdsat]
 echo "margin_mp1_v = $&mp1"

@@ -51,10 +51,14 @@ XMN2c FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps
 XMN2d FR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NMOS cascodes, 2 uA each
-XMN3a XL VCN FL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN3b XL VCN FL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN4a OUT VCN FR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN4b OUT VCN FR VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt at L 0.35 um, so the folding node's pole stays above 80 MHz at
+* fast_hot (68 MHz with regular-threshold cascodes at L 0.5 um): the lower
+* Vgs leaves the sinks deeper in saturation, where their large gates add
+* little Cgd to FL and FR.
+XMN3a XL VCN FL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3b XL VCN FL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4a OUT VCN FR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4b OUT VCN FR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * low-voltage PMOS cascode mirror to VIN
 * Regular-threshold mirror, so its Vsg leaves XL high enough for MN3 at
@@ -77,11 +81,11 @@ XMB1 VBN IB  VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMB2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCN, a long narrow diode at 0.5 uA
-* Its higher current density puts VCN one Vds,sat plus 60 mV above the
-* cascodes' own Vgs.
+* VCN, a long narrow lvt diode at 0.5 uA
+* Same threshold as the cascodes, and its higher current density puts VCN
+* one Vds,sat plus about 100 mV above their own Vgs at sf_cold.
 XMB4 VCN IB  VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB5 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB5 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * VCP, an lvt diode at 0.5 uA
 * Sized so that MP1 and MP4 share the room at the top, each at least 50 mV
