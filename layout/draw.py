@@ -251,6 +251,149 @@ def mos(cell, x, y, kind="nfet_01v8", w=1.0, l=0.15, nf=1, dummy=None, gate="top
               diff=_um(db.Box(0, 0, xc, W), t), implant=_um(implant, t), box=_um(bbox, t), well=wellbox)
 
 
+def unit_row(cell, x, y, kind="pfet_01v8", w=2.0, l=1.0, gates="tt", dummies=(1, 1)):
+    """A row of equal fingers on one diffusion, (x, y) its lower-left corner, in which each finger
+    picks its gate contact: gates holds a letter a finger, 't' for the gate bar above the diffusion
+    (every 't' finger on one strap in li and met1) or 'b' for a pad of its own below it. The pads line
+    up in met1 0.26 high, 0.205 um below the diffusion, so that a met1 bar there joins the 'b' gates
+    under the strips between them. Strips alternate source and drain from the left, sd[0] a source.
+
+    dummies: (left, right) dummy fingers at the ends, drawn as mos(dummy='shared') draws them: gates
+    tied in li below to the dummies' own strips, so sd[0] and sd[-1] must be on the dummies' rail.
+    Pitches, strips and implants are those of mos().
+
+    Returns NS(sd, s, d: met1 DBoxes of the strips; g: met1 DBox of the top strap, or None; pads: met1
+    DBoxes of the 'b' pads, left to right; dummy: met1 DBoxes of the outermost dummy strips; centre:
+    x of each finger's centre; diff, implant, box: DBoxes)."""
+    if kind not in MOS:
+        raise ValueError(f"unknown device {kind}")
+    if not gates or set(gates) - set("tb"):
+        raise ValueError("gates is a string of 't' and 'b'")
+    pol, lvt = MOS[kind]
+    W, L = nm(w), nm(l)
+    if W < 420 or L < max(270, 350 if lvt and pol == "p" else 150):
+        raise ValueError(f"{kind} w={w} l={l} is below the kit's minimum or the pads' width")
+    left, right = dummies
+    shapes = []
+
+    def put(layer, x1, y1, x2, y2):
+        box = db.Box(x1, y1, x2, y2)
+        shapes.append((layer, box))
+        return box
+
+    # strips and gates from the left: dummies, core, dummies
+    strips, fingers, xc = [], [], 0
+    for i in range(left):
+        strips.append((xc, "dum"))
+        fingers.append((xc + SD, "dum"))
+        xc += SD + L
+    for i, g in enumerate(gates):
+        strips.append((xc, "core"))
+        fingers.append((xc + SD, g))
+        xc += SD + L
+    strips.append((xc, "core"))
+    xc += SD
+    for i in range(right):
+        fingers.append((xc, "dum"))
+        strips.append((xc + L, "dum"))
+        xc += L + SD
+
+    put("diff", 0, 0, xc, W)
+    implant = put("psdm" if pol == "p" else "nsdm", -125, -125, xc + 125, W + 125)
+    if lvt:
+        put("lvtn", -180, -180, xc + 180, W + 180)
+
+    # gates: dummies and 'b' fingers reach down to their pads, 't' fingers up to the bar
+    pad_y = (-405, -235)
+    pads = []
+    for gx, g in fingers:
+        if g == "t":
+            put("poly", gx, -130, gx + L, W + 155)
+            continue
+        put("poly", gx, -485, gx + L, W + 130)
+        put("poly", gx, -485, gx + L, -155)
+        if g == "dum":
+            cx = gx + L // 2 - 85
+            put("licon", cx, pad_y[0], cx + 170, pad_y[1])
+            put("npc", cx - 100, pad_y[0] - 100, cx + 270, pad_y[1] + 100)
+            continue
+        lic = [put("licon", cx, pad_y[0], cx + 170, pad_y[1]) for cx in _starts(gx + 50, gx + L - 50, 170, 170)]
+        put("li", gx - 10, -435, gx + L + 10, -205)
+        for cx in _starts(gx + 60, gx + L - 60, 170, 190):
+            put("mcon", cx, -405, cx + 170, -235)
+        pads.append(put("met1", gx, -465, gx + L, -205))
+    # npc of the 'b' pads, merged over neighbours
+    run = []
+    for gx, g in fingers + [(None, None)]:
+        if g == "b":
+            run.append(gx)
+            continue
+        if run:
+            first = _starts(run[0] + 50, run[0] + L - 50, 170, 170)[0]
+            last = _starts(run[-1] + 50, run[-1] + L - 50, 170, 170)[-1] + 170
+            put("npc", first - 100, pad_y[0] - 100, last + 100, pad_y[1] + 100)
+            run = []
+
+    # strips
+    sd, dummy_strips = [], {}
+    for sx, tag in strips:
+        put("li", sx + 60, pad_y[0] if tag == "dum" else -20, sx + 230, W + 20)
+        for cy in _starts(60, W - 60, 170, 170):
+            put("licon", sx + 60, cy, sx + 230, cy + 170)
+        for cy in _starts(60, W - 60, 170, 190):
+            put("mcon", sx + 60, cy, sx + 230, cy + 170)
+        box = put("met1", sx + 15, 0, sx + 275, W)
+        if tag == "core":
+            sd.append(box)
+        else:
+            dummy_strips.setdefault("R" if sd else "L", []).append((sx, box))
+    # dummy ties
+    outer = []
+    for where, n in (("L", left), ("R", right)):
+        if not n:
+            continue
+        mine = [sx for sx, box in dummy_strips[where]]
+        pads_x = [gx + L // 2 - 85 for gx, g in fingers if g == "dum"]
+        pads_x = pads_x[:left] if where == "L" else pads_x[left:]
+        xs = mine + pads_x
+        put("li", min(xs) + 60 if where == "L" else min(xs) - 80, pad_y[0],
+            max(xs) + 230 if where == "R" else max(xs) + 250, pad_y[1])
+        boxes = [box for sx, box in dummy_strips[where]]
+        outer.append(boxes[0] if where == "L" else boxes[-1])
+
+    # top bar, one poly piece a run of 't' fingers, one strap over the core
+    runs, run = [], []
+    for gx, g in fingers + [(None, None)]:
+        if g == "t":
+            run.append(gx)
+        elif run:
+            runs.append(run)
+            run = []
+    strap_box = None
+    for run in runs:
+        x1, x2 = run[0], run[-1] + L
+        put("poly", x1, W + 155, x2, W + 485)
+        lic = [put("licon", cx, W + 235, cx + 170, W + 405) for cx in _starts(x1 + 50, x2 - 50, 170, 170)]
+        put("npc", lic[0].left - 100, W + 135, lic[-1].right + 100, W + 505)
+    if runs:
+        dx1, dx2 = sd[0].left - 15, sd[-1].right + 15
+        put("li", dx1, W + 205, dx2, W + 435)
+        for cx in _starts(dx1 + 60, dx2 - 60, 170, 190):
+            put("mcon", cx, W + 235, cx + 170, W + 405)
+        strap_box = put("met1", dx1, W + 205, dx2, W + 465)
+
+    t = db.Trans(nm(x), nm(y))
+    bbox = db.Box()
+    for layer, box in shapes:
+        _ins(cell, layer, box, t)
+        bbox += box
+    core = [_um(b, t) for b in sd]
+    return NS(sd=core, s=core[0::2], d=core[1::2], g=_um(strap_box, t) if strap_box else None,
+              pads=[_um(b, t) for b in pads], dummy=[_um(b, t) for b in outer],
+              centre=[round(x + (gx + L / 2) / 1000, 4) for gx, g in fingers if g != "dum"],
+              diff=_um(db.Box(0, 0, xc, W), t), implant=_um(implant, t), box=_um(bbox, t))
+
+
 def nwell(cell, boxes, margin=0.18):
     """One n-well over the bounding box of DBoxes (diffusions, taps), grown by margin. Returns its DBox."""
     b = db.DBox()
