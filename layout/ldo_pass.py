@@ -24,6 +24,7 @@ LK_HIGH = 18.05
 VIN_X   = (-17.2, -13.9)
 VOUT_X  = (11.9, 14.9)
 EDGE    = 15.2
+SINK_X  = -16.85
 
 
 # ------------------------------------------------------------------------------
@@ -309,35 +310,52 @@ def draw(layout):
     vin = rect(c, "met3", VIN_X[0], -1.0, VIN_X[1], vin_bar.top)
     via(c, vin.left, vin_bar.bottom, vin.right, vin_bar.top, "met2", "met3")
 
-    # ---- leakage mirror -------------------------------------------------------
-    # Five rows of eight 2 um outputs under the array; the middle row has four
-    # on each side of the diode.
+    # ---- leakage load ---------------------------------------------------------
+    # XMLO in three rows of 2 um fingers, four above and below and one on each
+    # side of the diode. XMLG stands to their left in 8 um fingers, the width
+    # bin of the current limit's replica sink, which it mirrors.
     outputs = ["VSS", "<", "VSS"]
-    for i in range(8):
+    for i in range(4):
         outputs += ["|", "VOUT" if i % 2 == 0 else "VSS"]
     outputs += [">", "VSS"]
-    side = ["VSS", "<", "VSS", "|", "VOUT", "|", "VSS", "|", "VOUT", "|", "VSS"]
-    diode = [(2, side), (1, ["VSS", "|", "LK"]), (2, side[2:] + [">", "VSS"])]
-    base = -5.67 - 4 * MIRROR_PITCH
-    mirror = []     # centred on the diode row, 3.41 um longer than the others
-    for k in range(5):
-        islands = diode if k == 2 else [(2, outputs)]
-        x = -16.6 + (span(diode, 2) - span(islands, 2)) / 2
+    diode = [(2, ["VSS", "<", "VSS", "|", "VOUT"]), (1, ["VSS", "|", "LK"]),
+             (2, ["VOUT", "|", "VSS", ">", "VSS"])]
+    base = -5.67 - 2 * MIRROR_PITCH
+    sink = mos(c, SINK_X, base, "nfet_01v8_lvt", w=8, l=2, nf=2, dummy="shared", gate="bottom")
+    left = sink.box.right + 0.55 + 0.125
+    mirror = []
+    for k in range(3):
+        islands = diode if k == 1 else [(2, outputs)]
+        x = left + (span([(2, outputs)], 2) - span(islands, 2)) / 2
         mirror.append(fingers(c, x, base + k * MIRROR_PITCH, "nfet_01v8", 2, 2, islands))
-    lk = nets(mirror[2], "LK")[0]
-    rect(c, "met1", lk.left, lk.top, lk.right, mirror[2].g.bottom)
+    lk = nets(mirror[1], "LK")[0]
+    rect(c, "met1", lk.left, lk.top, lk.right, mirror[1].g.bottom)
 
-    m_spine = rect(c, "met1", -17.05, mirror[0].g.bottom, -16.75, mirror[-1].g.top)
+    m_spine = rect(c, "met1", left - 0.45, mirror[0].g.bottom, left - 0.15, mirror[-1].g.top)
     for r in mirror:
         rect(c, "met1", m_spine.left, r.g.bottom, r.g.left, r.g.top)
-    m_ring = ring(c, -17.2, mirror[0].box.bottom - 0.17, mirror[2].box.right + 0.17, -2.99, "p")
+    m_ring = ring(c, -17.2, sink.box.bottom - 0.17, mirror[0].box.right + 0.17, -2.99, "p")
+    sink_top = sink.diff.top
     for k, r in enumerate(mirror):
         y = base + k * MIRROR_PITCH
         vias(c, nets(r, "VSS"), y + 1.15, y + 2.0)
         vias(c, nets(r, "VOUT"), y, y + 0.85)
+        if y + 2.0 <= sink_top:
+            vias(c, sink.s + sink.dummy, y + 1.15, y + 2.0)
         rect(c, "met2", m_ring.outer.left, y + 1.15, nets(r, "VSS")[-1].right, y + 2.0)
         rect(c, "met2", nets(r, "VOUT")[0].left, y, VOUT_X[1], y + 0.85)
         via(c, m_ring.outer.left, y + 1.15, m_ring.outer.left + 0.29, y + 2.0)
+
+    rep = via(c, sink.g.left, sink.g.bottom, sink.g.right, sink.g.top)
+    rep = rect(c, "met2", m_ring.outer.left, rep.bottom, rep.right, rep.top)
+
+    # sink drain onto the spine, and up to XMLF in met3
+    drain = sink.d[0]
+    y = base + MIRROR_PITCH + 2.3
+    via(c, drain.left - 0.05, y, drain.right + 0.05, y + 0.6, "met1", "met3")
+    rect(c, "met2", drain.left, y, m_spine.right, y + 0.6)
+    via(c, m_spine.left, y, m_spine.right, y + 0.6)
+    lk_riser = (drain.left, y)
 
     # LK down to the top mirror row
     g = mirror[-1].g
@@ -349,21 +367,32 @@ def draw(layout):
     for k in range(3):
         y = k * PITCH
         via(c, vout.left, y + OUT_BAND[0], vout.right, y + OUT_BAND[1], "met2", "met3")
-    for k in range(5):
+    for k in range(3):
         y = base + k * MIRROR_PITCH
         via(c, vout.left, y, vout.right, y + 0.85, "met2", "met3")
 
-    # ---- enable inverter ------------------------------------------------------
+    # ---- enable inverter and floor source -------------------------------------
+    # XMLF shares the inverter PMOS's VIN well, its gate strap on top so that
+    # IBB leaves above EN.
     mp = mos(c, -11.0, 1.5, "pfet_01v8", w=1, l=0.15, gate="bottom")
-    mp_n = tap_ring(c, mp.box.left, mp.box.bottom, mp.box.right, mp.box.top, kind="n", well=True)
+    floor = mos(c, -11.0 - 0.55 - span([(2, ["VIN", "|", "LK"])], 1), 1.5, "pfet_01v8", w=2, l=1)
+    mp_n = tap_ring(c, floor.box.left, mp.box.bottom, mp.box.right, floor.box.top, kind="n", well=True)
     mn = mos(c, mp_n.outer.right + 1.2, 1.75, "nfet_01v8", w=0.5, l=0.15, gate="bottom")
     inv_p = ring(c, mp_n.outer.left - RING_GAP, mp_n.outer.bottom - RING_GAP,
                  mn.box.right + 0.17, mp_n.outer.top + RING_GAP, "p")
+    rect(c, "psdm", floor.implant.left, mp.implant.bottom, mp.implant.right, floor.implant.top)
     strap(c, mp.s, mp_n.m1[1].bottom, mp_n.m1[1].top)
+    strap(c, floor.s, mp_n.m1[0].bottom, mp_n.m1[0].top)
     strap(c, mn.s, inv_p.m1["top"][0].bottom, inv_p.m1["top"][0].top)
     n_top = mp_n.m1[1]
     tie = via(c, n_top.left, n_top.bottom, n_top.left + 0.8, n_top.top + 0.15, "met1", "met3")
     rect(c, "met3", vin.left, tie.bottom, tie.right, tie.top)
+
+    ibb = via(c, floor.g.left, floor.g.bottom, floor.g.right, floor.g.top)
+    ibb = rect(c, "met2", VIN_X[0], ibb.bottom, ibb.right, ibb.top)
+    drain = floor.d[0]
+    top = via(c, drain.left - 0.05, drain.bottom + 0.7, drain.right + 0.05, drain.top - 0.2, "met1", "met3")
+    rect(c, "met3", min(lk_riser[0], top.left), lk_riser[1], max(lk_riser[0] + 0.36, top.right), top.top)
 
     gates = [via(c, m.g.left, m.g.bottom, m.g.right, m.g.top) for m in (mp, mn)]
     en = rect(c, "met2", VIN_X[0], gates[0].bottom, gates[1].right, gates[0].top)
@@ -390,4 +419,6 @@ def draw(layout):
     port(c, "VOUT", (vout.right - 1.0, vout.top - 1.0, vout.right, vout.top), "met3")
     port(c, "SENSE", (EDGE - 0.2, sense_bar.bottom, EDGE, sense_bar.top), "met2")
     port(c, "EN", (en.left, en.bottom, en.left + 0.5, en.top), "met2")
+    port(c, "REP", (rep.left, rep.bottom, rep.left + 0.5, rep.top), "met2")
+    port(c, "IBB", (ibb.left, ibb.bottom, ibb.left + 0.5, ibb.top), "met2")
     return c
