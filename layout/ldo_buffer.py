@@ -1,167 +1,269 @@
 # --------------------------------------------------------------------------------------------------
-# ldo_buffer.py : pass-gate follower, its current source and switches
+# ldo_buffer.py : pass-gate follower, its current sources and switches
 # --------------------------------------------------------------------------------------------------
-from draw import mos, port, rect, strap, tap_ring, via
+from draw import TAPW, mos, port, rect, res_high_po, strap, tap_ring, tap_row, unit_row, via
 
-# Mirror of 30 equal fingers of 2 um x 1 um in three rows of ten: XMCS's 28 fingers round XMD's two,
-# which are the middle fingers of the middle row on one drain strip.
+# Source array of 32 units of 2 um x 1 um in three rows, from the bottom (S: XMCS, I: XMCI):
+#   S S S S DF DF S S S S
+#   S S S I S S I S S I S S     half a pitch to the left, two dummies at its right end
+#   S S S S D  D  S S S S
+# The middle injection finger sits on the array's axis with the other two three pitches either
+# side, and both diode pairs stand on the axis below and above it.
 UNIT_W, UNIT_L = 2, 1
-ROWS           = 3
-ROW_FINGERS    = 10
-ROW_PITCH      = 3.1     # a VIN bar between a row's gate strap and the next row's strips
-DIODE_ROW      = ROWS // 2
-DIODE_DRAIN    = ROW_FINGERS // 4
+ROW_PITCH      = 3.4
+ROW_X          = (2.735, 0.8, 2.735)
+ROW_GATES      = ("ttttbbtttt", "tttbttbttbtt", "tttttttttt")
+ROW_DUMMIES    = ((1, 1), (1, 2), (1, 1))
+DIODE_STRIP    = 5
+
+# met2 bars over each row, from its diffusion's bottom. GATE runs low, with the VIN bar between it
+# and the row's own IB strap; both are kept thin because every fF on GATE lowers the follower pole.
+GATE_BAND  = (0.15, 0.49)
+VIN_BAND   = (1.5, 1.84)
+
+TIE_ORIGIN  = (1.1, 6.68)  # left of the top row, over the middle row's left end
+FOLLOWER_X  = -0.2         # its tap row over the GATE column
+GATE_COLUMN = (-0.05, 0.35)
+IB_COLUMN   = (20.6, 20.9)
+IBF_RISER   = (19.2, 19.7)
+EN_RISER    = (1.2, 1.75)
+
+# injection low pass
+RX_SEGMENTS = 27           # 10 um each; an odd count puts the ends at opposite corners
+RX_SPACE    = 0.3
+RX_ORIGIN   = (1.995, -15.76)
+CX_GAP      = 1.3          # between the two XCX rows, for their gate straps
 
 IMPLANT    = 0.125   # implant beyond its diffusion
-POLY_END   = 0.13    # gate poly beyond its diffusion
-DUMMY_PADS = 0.505   # split dummies' gate contacts below their diffusion
-LVT_REACH  = 0.18    # lvtn beyond its diffusion
-NEIGHBOUR  = 0.55    # between the implant boxes of neighbours
+PAD_REACH  = 0.505   # pads and gate bars beyond their diffusion
+TAP_GAP    = 0.1     # from a tap row to the pads above it
 RING_REACH = 0.46    # a ring's outer edge beyond the box it encloses
 WELL_REACH = 0.18    # a ring's well beyond its outer edge
 WELL_SPACE = 1.27    # n-wells of different nets
-TAP_SPACE  = 0.3     # between rings, and from a p-ring to an n-well
+TAP_SPACE  = 0.3     # from a p-ring to an n-well
+N_SPACE    = 0.5     # from n+ diffusion to an n-well
+NEIGHBOUR  = 0.55    # between the implant boxes of neighbours
+IMPLANT_SPACE = 0.38 # between like implants
+RES_SPACE  = 0.25    # resistor marker to the ring's gap, on top of the ring's own 0.17
 
 
 def plate(cell, box, hi="met2"):
     return via(cell, box.left, box.bottom, box.right, box.top, "met1", hi)
 
 
-def ring_around(cell, devices, kind):
-    box = devices[0].box
-    for one in devices[1:]:
-        box = box + one.box
-    return tap_ring(cell, box.left, box.bottom, box.right, box.top, kind=kind, well=kind == "n")
+def union(boxes):
+    box = boxes[0]
+    for one in boxes[1:]:
+        box = box + one
+    return box
+
+
+def ring_around(cell, boxes, kind, gap=0.17):
+    box = union(boxes).dup()
+    # tap_ring centres the contacts of its top and bottom sides. Where that leaves under 20 nm at
+    # the ends, the corner contacts lack their 0.08 um of li (li.5), so the ring is widened.
+    while True:
+        length = round((box.width() + 2 * gap) * 1000) + 2 * 290 - 240
+        count = (length + 170) // 340
+        if (length - (340 * count - 170)) // 2 >= 25:
+            break
+        box.right += 0.005
+    return tap_ring(cell, box.left, box.bottom, box.right, box.top, kind=kind, gap=gap, well=kind == "n")
+
+
+def row_nets(k, count):
+    nets = ["VIN" if i % 2 == 0 else "GATE" for i in range(count)]
+    if k == 0:
+        nets[DIODE_STRIP] = "IBF"
+    if k == 2:
+        nets[DIODE_STRIP] = "IB"
+    return nets
 
 
 def draw(layout):
     c = layout.create_cell("ldo_buffer")
 
     # ----------------------------------------------------------------------------------------------
-    # Current source and diode, VIN well
+    # Source array, tie switch and RX in one VIN well
     # ----------------------------------------------------------------------------------------------
-    rows = [mos(c, 0, k * ROW_PITCH, "pfet_01v8", w=UNIT_W, l=UNIT_L, nf=ROW_FINGERS,
-                dummy="shared") for k in range(ROWS)]
-    ring = ring_around(c, rows, "n")
-    bottom, top, left, right = ring.m1
+    rows = [unit_row(c, ROW_X[k], k * ROW_PITCH, "pfet_01v8", UNIT_W, UNIT_L, ROW_GATES[k], ROW_DUMMIES[k])
+            for k in range(3)]
+    low, middle, high = rows
+    axis = middle.centre[6]
+    nets = [row_nets(k, len(row.sd)) for k, row in enumerate(rows)]
 
-    # sources and dummies to VIN, one bar below each row
-    strap(c, rows[0].s + rows[0].dummy, bottom.bottom, bottom.top)
-    for below, row in zip(rows, rows[1:]):
-        y1, y2 = below.g.top + 0.15, row.diff.bottom - 0.16
-        strap(c, row.s + row.dummy, y1, y2)
-        rect(c, "met1", left.left, y1, right.right, y2)
+    # The tie's sd[0], next to the GATE column, is its drain.
+    tie = mos(c, *TIE_ORIGIN, "pfet_01v8", w=2, l=0.15, gate="bottom")
+    rx = res_high_po(c, *RX_ORIGIN, w=0.35, l=270, n=RX_SEGMENTS, space=RX_SPACE)
+    keep = rx.box.enlarged(RES_SPACE, RES_SPACE)
+    ib_column = rect(c, "met1", IB_COLUMN[0], low.g.bottom, IB_COLUMN[1], high.g.top)
+    ring = ring_around(c, [row.box for row in rows] + [tie.box, keep, ib_column], "n")
+    ring_bottom, ring_top, ring_left, ring_right = ring.m1
 
-    # diode
-    diode = rows[DIODE_ROW].d[DIODE_DRAIN]
-    rect(c, "met1", diode.left, diode.top, diode.right, rows[DIODE_ROW].g.bottom)
-
-    # GATE drains, a bar a row, joined over the first finger
-    first = rows[0]
-    gate_x = (first.s[0].right + first.d[0].left) / 2
-    gate_column = (gate_x - 0.16, gate_x + 0.16)
+    # GATE: a bar low in each row, a column left of the array, the tie's drain
     for k, row in enumerate(rows):
-        drains = [d for i, d in enumerate(row.d) if (k, i) != (DIODE_ROW, DIODE_DRAIN)]
-        y = row.diff.bottom + UNIT_W / 2
-        bar = strap(c, [plate(c, d) for d in drains], y - 0.15, y + 0.15, "met2")
-        rect(c, "met2", gate_column[0], bar.bottom, bar.left, bar.top)
+        y = k * ROW_PITCH
+        drains = [b for b, net in zip(row.sd, nets[k]) if net == "GATE"]
+        for b in drains:
+            via(c, b.left, y + GATE_BAND[0], b.right, y + GATE_BAND[1])
+        rect(c, "met2", GATE_COLUMN[0], y + GATE_BAND[0], drains[-1].right, y + GATE_BAND[1])
+    tie_drain = via(c, tie.sd[0].left, tie.diff.bottom + 0.4, tie.sd[0].right, tie.diff.bottom + 1.0)
+    rect(c, "met2", GATE_COLUMN[0], tie_drain.bottom, tie_drain.right, tie_drain.top)
+    strap(c, [tie.sd[1]], ring_top.bottom, ring_top.top)
 
-    # IB gates, joined over the last finger
-    ib_x = (first.d[-1].right + first.s[-1].left) / 2
-    ib_column = (ib_x - 0.16, ib_x + 0.16)
+    # VIN: a bar a row out to the ring's right side
+    for k, row in enumerate(rows):
+        y = k * ROW_PITCH
+        sources = [b for b, net in zip(row.sd, nets[k]) if net == "VIN"] + row.dummy
+        for b in sources:
+            via(c, b.left, y + VIN_BAND[0], b.right, y + VIN_BAND[1])
+        rect(c, "met2", row.dummy[0].left, y + VIN_BAND[0], ring_right.right, y + VIN_BAND[1])
+        via(c, ring_right.left, y + VIN_BAND[0], ring_right.right, y + VIN_BAND[1])
+
+    # IB: gate straps out to the met1 column right of the array, the XMD diode, exit in met2
     for row in rows:
-        via(c, ib_column[0], row.g.bottom, ib_column[1], row.g.top)
+        rect(c, "met1", row.g.right, row.g.bottom, IB_COLUMN[1], row.g.top)
+    diode = high.sd[DIODE_STRIP]
+    rect(c, "met1", diode.left, diode.top, diode.right, high.g.bottom)
+    ib_exit = via(c, IB_COLUMN[0], high.g.top - 0.4, IB_COLUMN[1], high.g.top)
+
+    # IBF: the XMDF pads and diode, out along the bottom row to the RX end and the riser
+    pads = low.pads
+    diode = low.sd[DIODE_STRIP]
+    rect(c, "met1", pads[0].left, pads[0].bottom, IBF_RISER[1], pads[0].top)
+    rect(c, "met1", diode.left, pads[0].bottom, diode.right, diode.bottom)
+    ibf_foot = via(c, IBF_RISER[0], pads[0].bottom - 0.14, IBF_RISER[1], pads[0].top + 0.13, "met1", "met3")
+    rect(c, "met1", rx.b.left, rx.b.top - 0.3, rx.b.right, pads[0].top)
+
+    # IBX: the injection pads, down at the axis in met3 to the far RX end
+    pads = middle.pads
+    rect(c, "met1", pads[0].left, pads[0].bottom, pads[-1].right, pads[0].top)
+    centre = pads[1]
+    plate(c, centre)
+    y = low.diff.bottom + ROW_PITCH
+    ibx_top = via(c, axis - 0.3, y - 0.62, axis + 0.3, y - 0.03, "met2", "met3")
+    rect(c, "met2", axis - 0.3, ibx_top.bottom, axis + 0.3, centre.top)
+    foot = (rx.a.bottom + 0.25, rx.a.bottom + 0.85)
+    rect(c, "met3", axis - 0.3, foot[0], axis + 0.3, ibx_top.top)
+    rect(c, "met3", rx.a.left - 0.075, foot[0], axis + 0.3, foot[1])
+    via(c, rx.a.left - 0.075, foot[0], rx.a.right + 0.075, foot[1], "met1", "met3")
 
     # ----------------------------------------------------------------------------------------------
-    # Follower, own well on GATE
+    # XCX, four gate capacitors in a substrate ring right of the array
     # ----------------------------------------------------------------------------------------------
-    # Over the mirror's left end, where the GATE column comes up, with its gate bar on top so that
-    # IN leaves the cell at once and crosses nothing.
-    x = ring.well.left + WELL_REACH + RING_REACH + LVT_REACH
-    y = ring.well.top + WELL_SPACE + WELL_REACH + RING_REACH + DUMMY_PADS
-    follower = mos(c, x, y, "pfet_01v8_lvt", w=5, l=0.35, nf=3, dummy="split")
-    follower_ring = ring_around(c, [follower], "n")
-    follower_bottom, _, follower_left, follower_right = follower_ring.m1
-    strap(c, follower.s + follower.dummy, follower_bottom.bottom, follower_bottom.top)
+    x = ring.well.right + TAP_SPACE + RING_REACH + IMPLANT
+    y = ring.outer.bottom + RING_REACH + 0.13
+    caps = [mos(c, x, y, "nfet_01v8", w=12, l=12, nf=2, gate="top"),
+            mos(c, x, y + 12 + CX_GAP, "nfet_01v8", w=12, l=12, nf=2, gate="bottom")]
+    cx_ring = ring_around(c, [m.box for m in caps], "p")
+    strap(c, caps[0].sd, cx_ring.m1[0].bottom, cx_ring.m1[0].top)
+    strap(c, caps[1].sd, cx_ring.m1[1].bottom, cx_ring.m1[1].top)
+    cx_plate = rect(c, "met1", caps[0].g.left, caps[0].g.bottom, caps[0].g.right, caps[1].g.top)
+    y = cx_plate.center().y
+    rect(c, "met3", axis - 0.3, y - 0.3, cx_plate.left + 0.6, y + 0.3)
+    via(c, cx_plate.left, y - 0.3, cx_plate.left + 0.6, y + 0.3, "met1", "met3")
 
-    rect(c, "met2", gate_column[0], first.diff.bottom + UNIT_W / 2 - 0.15, gate_column[1],
-         follower_bottom.top)
-    via(c, gate_column[0], follower_bottom.bottom, gate_column[1], follower_bottom.top)
+    # ----------------------------------------------------------------------------------------------
+    # Follower in its own well on GATE, drain switch and inverter NMOS, in one substrate ring
+    # ----------------------------------------------------------------------------------------------
+    # One tap row under the follower rather than a ring, so that the well, whose junction loads
+    # GATE, stays small.
+    tap_y = ring.well.top + WELL_SPACE + WELL_REACH
+    follower = mos(c, FOLLOWER_X, tap_y + TAPW / 1000 + TAP_GAP + PAD_REACH, "pfet_01v8_lvt", w=5, l=0.35,
+                   nf=3, dummy="split")
+    diff = follower.diff
+    tap = tap_row(c, diff.left, tap_y, diff.width(), kind="n")
+    follower_well = rect(c, "nwell", diff.left - WELL_REACH, tap_y - WELL_REACH, diff.right + WELL_REACH,
+                         diff.top + WELL_REACH)
+    strap(c, follower.s + follower.dummy, tap.m1.bottom, tap.m1.top)
+    via(c, GATE_COLUMN[0], tap.m1.bottom, GATE_COLUMN[1], tap.m1.top)
+    gate_column = rect(c, "met2", GATE_COLUMN[0], GATE_BAND[0], GATE_COLUMN[1], tap.m1.top)
 
-    # IN
+    # drain switch and inverter NMOS, top-aligned
+    top_y = follower.diff.top - 1.5
+    x = follower_well.right + N_SPACE + IMPLANT
+    switch = mos(c, x, top_y - 2, "nfet_01v8", w=2, l=0.15, nf=2)
+    inverter_n = mos(c, switch.box.right + NEIGHBOUR + IMPLANT, top_y - 0.5, "nfet_01v8", w=0.5, l=0.15)
+    well = follower_well.enlarged(TAP_SPACE - 0.17, TAP_SPACE - 0.17)
+    clear = follower.implant.enlarged(IMPLANT_SPACE - 0.17 + IMPLANT, IMPLANT_SPACE - 0.17 + IMPLANT)
+    follower_p = ring_around(c, [well, clear, follower.box, switch.box, inverter_n.box], "p")
+    p_bottom = follower_p.m1[0]
+    strap(c, switch.s + inverter_n.s, p_bottom.bottom, p_bottom.top)
+    rect(c, "met1", switch.g.left, switch.g.bottom, inverter_n.g.right, switch.g.top)
+
+    # IN straight up out of the cell
     x = round(follower.g.center().x, 3)
     via(c, x - 0.25, follower.g.bottom, x + 0.25, follower.g.top)
-    stub = rect(c, "met2", x - 0.2, follower.g.bottom, x + 0.2, follower_ring.well.top)
+    stub = rect(c, "met2", x - 0.2, follower.g.bottom, x + 0.2, follower_p.outer.top + 0.5)
 
-    # FD, over the switches' rings and away from IN
+    # FD across to the drain switch
     y = follower.diff.center().y
-    fd = strap(c, [plate(c, d) for d in follower.d], y - 0.15, y + 0.15, "met2")
+    fd = strap(c, [via(c, d.left, y - 0.17, d.right, y + 0.17) for d in follower.d], y - 0.17, y + 0.17, "met2")
+    drain = switch.d[0]
+    switch_drain = via(c, drain.left, fd.bottom, drain.right, fd.top)
+    rect(c, "met2", fd.left, fd.bottom, switch_drain.right, fd.top)
 
     # ----------------------------------------------------------------------------------------------
-    # Switches and enable inverter
+    # Bias switches and inverter PMOS, VIN well
     # ----------------------------------------------------------------------------------------------
-    # Diffusions top-aligned, so that the gate straps of each ring join in met1. The substrate ring
-    # sets the height, as it must clear the mirror's well.
-    top_y = ring.well.top + TAP_SPACE + RING_REACH + POLY_END + 2
-    x = follower_ring.well.right + WELL_SPACE + WELL_REACH + RING_REACH + IMPLANT
-    tie = mos(c, x, top_y - 2, "pfet_01v8", w=2, l=0.15)
-    off = mos(c, tie.box.right + NEIGHBOUR + IMPLANT, top_y - 1, "pfet_01v8", w=1, l=0.15)
-    inverter_p = mos(c, off.box.right + NEIGHBOUR + IMPLANT, top_y - 1, "pfet_01v8", w=1, l=0.15)
-    pmos = [tie, off, inverter_p]
-    pmos_ring = ring_around(c, pmos, "n")
+    x = follower_p.outer.right + TAP_SPACE + WELL_REACH + RING_REACH + IMPLANT
+    inverter_p = mos(c, x, top_y - 1, "pfet_01v8", w=1, l=0.15)
+    feed_off = mos(c, inverter_p.box.right + NEIGHBOUR + IMPLANT, top_y - 1, "pfet_01v8", w=1, l=0.15)
+    bias_off = mos(c, feed_off.box.right + NEIGHBOUR + IMPLANT, top_y - 1, "pfet_01v8", w=1, l=0.15)
+    pmos = [inverter_p, feed_off, bias_off]
+    pmos_ring = ring_around(c, [m.box for m in pmos], "n")
     pmos_bottom = pmos_ring.m1[0]
     strap(c, [m.s[0] for m in pmos], pmos_bottom.bottom, pmos_bottom.top)
-    rect(c, "met1", tie.g.left, tie.g.bottom, inverter_p.g.right, tie.g.top)
+    rect(c, "met1", inverter_p.g.left, inverter_p.g.bottom, bias_off.g.right, inverter_p.g.top)
+    rect(c, "met1", pmos_ring.outer.right - 0.8, ring_top.top, pmos_ring.outer.right - 0.3, pmos_bottom.bottom)
 
-    # VIN wells and tap implants merged, rings joined
-    rect(c, "nwell", pmos_ring.well.left, ring.well.top - 0.2,
-         pmos_ring.well.right, pmos_ring.well.bottom + 0.2)
-    rect(c, "nsdm", pmos_ring.outer.left - IMPLANT, top.top,
-         pmos_ring.outer.right + IMPLANT, pmos_bottom.bottom)
-    for x in (pmos_ring.outer.left + 0.3, pmos_ring.outer.right - 0.8):
-        rect(c, "met1", x, top.bottom, x + 0.5, pmos_bottom.top)
-
-    x = pmos_ring.well.right + TAP_SPACE + RING_REACH + IMPLANT
-    inverter_n = mos(c, x, top_y - 0.5, "nfet_01v8", w=0.5, l=0.15)
-    x = inverter_n.box.right + NEIGHBOUR + IMPLANT
-    switch = mos(c, x, top_y - 2, "nfet_01v8", w=2, l=0.15, nf=2)
-    nmos_ring = ring_around(c, [inverter_n, switch], "p")
-    nmos_bottom = nmos_ring.m1[0]
-    strap(c, inverter_n.s + switch.s, nmos_bottom.bottom, nmos_bottom.top)
-    rect(c, "met1", inverter_n.g.left, inverter_n.g.bottom, switch.g.right, inverter_n.g.top)
-
-    # GATE from the follower's ring to the tie
-    tie_drain = plate(c, tie.d[0])
-    y1, y2 = top_y - 0.85, top_y - 0.5
-    via(c, follower_right.left, y1, follower_right.right, y2)
-    rect(c, "met2", follower_right.left, y1, tie_drain.right, y2)
-
-    # IB from the mirror, over its top ring, to the off switch
-    off_drain = plate(c, off.d[0])
-    y1, y2 = top.bottom, top.bottom + 0.3
-    rect(c, "met2", ib_column[0], ring.well.bottom, ib_column[1], y2)
-    rect(c, "met2", off_drain.left, y1, ib_column[1], y2)
-    rect(c, "met2", off_drain.left, y1, off_drain.right, off_drain.top)
-
-    # ENB and EN
-    enb_p, enb_n = plate(c, inverter_p.d[0]), plate(c, inverter_n.d[0])
-    rect(c, "met2", enb_p.left, top_y - 0.45, enb_n.right, top_y - 0.15)
+    # EN: inverter gates in met2, down to the tie in met3
     en_p = via(c, inverter_p.g.left, inverter_p.g.bottom, inverter_p.g.right, inverter_p.g.top)
     en_n = via(c, inverter_n.g.left, inverter_n.g.bottom, inverter_n.g.right, inverter_n.g.top)
-    en = rect(c, "met2", en_p.left, en_p.bottom, en_n.right, en_p.top)
+    en = rect(c, "met2", en_n.left, en_n.bottom, en_p.right, en_n.top)
+    drop = via(c, en_n.left, en_n.bottom, en_n.left + 0.6, en_n.bottom + 0.4, "met2", "met3")
+    y = (ring.outer.top + follower_p.outer.bottom) / 2
+    rect(c, "met3", en_n.left, y - 0.3, en_n.left + 0.6, drop.top)
+    rect(c, "met3", EN_RISER[0], y - 0.3, en_n.left + 0.6, y + 0.3)
+    plate(c, tie.g)
+    landing = via(c, EN_RISER[0], tie.g.bottom, EN_RISER[1], tie.g.bottom + 0.58, "met2", "met3")
+    rect(c, "met3", EN_RISER[0], landing.bottom, EN_RISER[1], y + 0.3)
 
-    # FD down onto the drain switch
-    switch_drain = plate(c, switch.d[0])
-    rect(c, "met2", fd.left, fd.bottom, switch_drain.right, fd.top)
-    rect(c, "met2", switch_drain.left, switch_drain.bottom, switch_drain.right, fd.top)
+    # ENB, the inverter's output
+    enb_n, enb_p = plate(c, inverter_n.d[0]), plate(c, inverter_p.d[0])
+    rect(c, "met2", enb_n.left, top_y - 0.45, enb_p.right, top_y - 0.15)
+
+    # IB up from its column to the off switch
+    off_drain = plate(c, bias_off.d[0])
+    y1 = pmos_ring.outer.bottom - 0.8
+    rect(c, "met2", IB_COLUMN[0], ib_exit.bottom, IB_COLUMN[1], y1 + 0.3)
+    rect(c, "met2", off_drain.left, y1, IB_COLUMN[1], y1 + 0.3)
+    rect(c, "met2", off_drain.left, y1, off_drain.right, off_drain.top)
+
+    # IBF up its riser to the feed switch
+    drain = plate(c, feed_off.d[0])
+    y = feed_off.g.top + 0.3
+    rect(c, "met2", drain.left, drain.bottom, drain.right, y + 0.5)
+    feed_drain = via(c, drain.left - 0.1, y, drain.right + 0.1, y + 0.5, "met2", "met3")
+    rect(c, "met3", IBF_RISER[0], ibf_foot.bottom, IBF_RISER[1], feed_drain.top)
+    rect(c, "met3", feed_drain.left, feed_drain.bottom, IBF_RISER[1], feed_drain.top)
 
     # ----------------------------------------------------------------------------------------------
-    # Ports
+    # Substrate rings joined over the top, and ports
     # ----------------------------------------------------------------------------------------------
-    port(c, "VIN", bottom)
-    port(c, "VSS", nmos_ring.m1[3])
-    port(c, "IN", (stub.left, follower_ring.outer.top, stub.right, stub.top), "met2")
-    port(c, "GATE", follower_left)
-    port(c, "IB", (ib_column[0], ring.well.bottom, ib_column[1], ring.outer.bottom), "met2")
+    y = follower_p.outer.top
+    rect(c, "met3", follower_p.outer.right - 1.0, y - 0.5, cx_ring.outer.right, y)
+    via(c, follower_p.outer.right - 1.0, follower_p.m1[1].bottom, follower_p.outer.right - 0.4,
+        follower_p.m1[1].top + 0.06, "met1", "met3")
+    cx_top = cx_ring.m1[1]
+    rect(c, "met3", cx_ring.outer.right - 0.6, cx_top.bottom, cx_ring.outer.right, y)
+    via(c, cx_ring.outer.right - 0.6, cx_top.bottom, cx_ring.outer.right, cx_top.top + 0.06, "met1", "met3")
+
+    port(c, "VIN", ring_bottom)
+    port(c, "VSS", cx_ring.m1[0])
+    port(c, "IN", (stub.left, stub.top - 0.5, stub.right, stub.top), "met2")
+    port(c, "GATE", (gate_column.left, ring.outer.top, gate_column.right, ring.outer.top + 0.3), "met2")
+    port(c, "IB", (IB_COLUMN[0], ring.outer.top, IB_COLUMN[1], ring.outer.top + 0.3), "met2")
+    port(c, "IBF", (IBF_RISER[0], ring.outer.top, IBF_RISER[1], ring.outer.top + 0.3), "met3")
     port(c, "EN", en, "met2")
     return c
