@@ -16,10 +16,12 @@ ROW_GATES      = ("ttttbbtttt", "tttbttbttbtt", "tttttttttt")
 ROW_DUMMIES    = ((1, 1), (1, 2), (1, 1))
 DIODE_STRIP    = 5
 
-# met2 bars over each row, from its diffusion's bottom. GATE runs low, with the VIN bar between it
-# and the row's own IB strap; both are kept thin because every fF on GATE lowers the follower pole.
+# met2 bars over each row, from its diffusion's bottom. GATE runs low and thin, as every fF on it
+# lowers the follower pole. VIN runs above it and spreads over the row's IB strap, so that no GATE
+# bar runs beside an IB strap.
 GATE_BAND  = (0.15, 0.49)
 VIN_BAND   = (1.5, 1.84)
+SHIELD_TOP = 2.6
 
 TIE_ORIGIN  = (1.1, 6.68)  # left of the top row, over the middle row's left end
 FOLLOWER_X  = -0.2         # its tap row over the GATE column
@@ -111,13 +113,14 @@ def draw(layout):
     rect(c, "met2", GATE_COLUMN[0], tie_drain.bottom, tie_drain.right, tie_drain.top)
     strap(c, [tie.sd[1]], ring_top.bottom, ring_top.top)
 
-    # VIN: a bar a row out to the ring's right side
+    # VIN: a bar a row, over the IB strap, out to the ring's right side
     for k, row in enumerate(rows):
         y = k * ROW_PITCH
         sources = [b for b, net in zip(row.sd, nets[k]) if net == "VIN"] + row.dummy
         for b in sources:
             via(c, b.left, y + VIN_BAND[0], b.right, y + VIN_BAND[1])
-        rect(c, "met2", row.dummy[0].left, y + VIN_BAND[0], ring_right.right, y + VIN_BAND[1])
+        rect(c, "met2", row.dummy[0].left, y + VIN_BAND[0], row.g.right, y + SHIELD_TOP)
+        rect(c, "met2", row.g.right, y + VIN_BAND[0], ring_right.right, y + VIN_BAND[1])
         via(c, ring_right.left, y + VIN_BAND[0], ring_right.right, y + VIN_BAND[1])
 
     # IB: gate straps out to the met1 column right of the array, the XMD diode, exit in met2
