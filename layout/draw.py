@@ -362,6 +362,39 @@ def res_high_po(cell, x, y, w=1.0, l=10.0, n=1, space=0.5):
     return NS(a=_um(a), b=_um(b), box=_um(rpm))
 
 
+def res_array(cell, x, y, w=1.0, l=10.0, count=2, space=0.5):
+    """count separate sky130_fd_pr__res_high_po segments of width w and body length l, side by side
+    'space' apart from (x, y), the lower-left corner of the first segment's poly. Heads, marker and
+    implants are those of res_high_po(), and no segment is joined to another: the caller wires them in
+    li, met1 or above (for example interleaved in common centroid). Magic extracts each segment as
+    res_high_po w=w l=l. Returns NS(low, high: met1 DBoxes of each segment's bottom and top head, left
+    to right, 2.16 um high; box: DBox of the rpm layer, with the spacing rules of res_high_po())."""
+    W, S, L = nm(w), nm(space), nm(l)
+    if W < 350:
+        raise ValueError("res_high_po is at least 0.35 um wide")
+    X, Y, H = nm(x), nm(y), 2080
+    top = Y + 2 * H + L
+    low, high = [], []
+    for i in range(count):
+        sx = X + i * (W + S)
+        _ins(cell, "poly", db.Box(sx, Y, sx + W, top))
+        _ins(cell, "polyres", db.Box(sx, Y + H, sx + W, Y + H + L))
+        for slot_y, heads in ((Y + 80, low), (top - H, high)):
+            for cx in _starts(sx + 80, sx + W - 80, 190, 520):
+                _ins(cell, "licon", db.Box(cx, slot_y, cx + 190, slot_y + 2000))
+            head = db.Box(sx, slot_y - 80, sx + W, slot_y + 2080)
+            _ins(cell, "li", head)
+            _cuts(cell, "mcon", head, 170, 190, 60, 60)
+            _ins(cell, "met1", head)
+            heads.append(_um(head))
+    body = db.Box(X, Y, X + count * W + (count - 1) * S, top)
+    _ins(cell, "npc", body.enlarged(95, 95))
+    _ins(cell, "psdm", body.enlarged(110, 110))
+    rx = max(200, _up((1270 - body.width()) // 2))
+    rpm = _ins(cell, "rpm", body.enlarged(rx, 200))
+    return NS(low=low, high=high, box=_um(rpm))
+
+
 # --------------------------------------------------------------------------------------------------
 # Main
 # --------------------------------------------------------------------------------------------------
