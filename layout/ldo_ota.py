@@ -1,7 +1,7 @@
 # ==============================================================================
 # ldo_ota.py : hand layout of the folded-cascode error amplifier
 # ==============================================================================
-from draw import mos, port, rect, res_high_po, strap, tap_ring, via
+from draw import mos, port, rect, res_array, strap, tap_ring, via
 
 GAP = 0.27      # diffusion gap between units of one matched group
 SPACE = 0.8     # gap between unrelated devices in a bias row
@@ -9,8 +9,17 @@ TRACK = 0.4     # met2 track height, room for a via2
 SINK_W = 6      # folding sink finger width
 PITCH = 0.55    # met2 track pitch
 
-# bias bus, met3 columns from the NMOS bias row to the PMOS bias row
+# bias bus, met3 columns from the NMOS bias to the PMOS bias row
 BUS = {"TAIL": 38.0, "VCN": 38.8, "VCP": 39.6, "VBN": 40.4, "ENB": 41.2, "EN": 42.0}
+
+# degeneration segments from left to right: A in RSL, B in RSR, D a dummy
+SEGMENTS     = "DABBABAABD"
+
+# segments of each chain's ends and joins, by index in SEGMENTS
+CHAIN_TAIL   = (1, 8)
+CHAIN_TOP    = ((1, 4), (6, 7), (2, 3), (5, 8))
+CHAIN_BOTTOM = ((4, 6), (3, 5))
+CHAIN_SOURCE = {"SL": 7, "SR": 2}
 
 
 def box(b):
@@ -94,14 +103,10 @@ def draw(layout):
     # --------------------------------------------------------------------------
     # ABBA in fingers of 5 um, each unit its own diffusion because the two
     # halves share no terminal. Gate bars face the bottom edge, where INP and
-    # INM leave the cell.
+    # INM leave the cell. The left edge sets the axis, on which the sinks are
+    # centred to start at the cell's left edge.
     yp = 1.6
-
-    # The resistor heads sit level with the SL, SR and TAIL tracks over the
-    # pair. A resistor ring reaches 0.91 um beyond the poly (rpm, gap, tap).
-    left_res = res_high_po(c, 0.91, yp - 0.4, w=1, l=30, n=4)
-    left_ring = tap_ring(c, *box(left_res.box), kind="p", gap=0.42)
-    x = left_ring.outer.right + 1.2 + 0.46 + 0.18
+    x = 9.16
     units = []
     for nf in (1, 2, 2, 2, 2, 1):
         m = mos(c, x, yp, "pfet_01v8_lvt", w=5, l=2, nf=nf, gate="bottom")
@@ -120,37 +125,23 @@ def draw(layout):
             rect(c, "met1", s.left, d.g.bottom, s.right, s.bottom)
         strap(c, d.sd, ring_top.bottom, ring_top.top)
 
-    # degeneration, one resistor each side, drawn alike
-    right_res = res_high_po(c, pair_ring.outer.right + 1.2 + 0.91, yp - 0.4, w=1, l=30, n=4)
-    right_ring = tap_ring(c, *box(right_res.box), kind="p", gap=0.42)
+    # Four equal tracks across the whole pair in the order FL SL SR FR, so
+    # that each left net has the neighbours of its right twin. The fold tracks
+    # rise in met3 outside the resistor array and the source tracks in met3
+    # into it, each pair at mirrored x.
+    fl = (yp + 0.6, yp + 0.6 + TRACK)
+    sl = (yp + 1.7, yp + 1.7 + TRACK)
+    sr = (yp + 2.8, yp + 2.8 + TRACK)
+    fr = (yp + 3.9, yp + 3.9 + TRACK)
+    x1, x2 = units[1].s[0].left, units[-2].s[-1].right
+    for strips, track in ((a1.s + a4.s, sl), (b2.s + b3.s, sr), (a1.d + a4.d, fl), (b2.d + b3.d, fr)):
+        for b in strips:
+            contact(c, b, *track)
+        rect(c, "met2", x1, track[0], x2, track[1])
 
-    # sources and drains
-    sl = (yp + 0.1, yp + 0.42)
-    sr = (yp + 0.7, yp + 1.02)
-    tail = (yp + 1.3, yp + 1.7)
-    fl = (yp + 2.8, yp + 2.8 + TRACK)
-    fr = (yp + 3.6, yp + 3.6 + TRACK)
-    for s in a1.s + a4.s:
-        contact(c, s, *sl)
-    rect(c, "met2", left_res.b.left, sl[0], a4.s[-1].right, sl[1])
-    contact(c, left_res.b, *sl)
-    for s in b2.s + b3.s:
-        contact(c, s, *sr)
-    rect(c, "met2", b2.s[0].left, sr[0], right_res.b.right, sr[1])
-    contact(c, right_res.b, *sr)
-    for d in a1.d + a4.d:
-        contact(c, d, *fl)
-    rect(c, "met2", a1.d[0].left, fl[0], a4.d[0].right, fl[1])
-    for d in b2.d + b3.d:
-        contact(c, d, *fr)
-    rect(c, "met2", b2.d[0].left, fr[0], b3.d[0].right, fr[1])
-
-    # TAIL from the well ring to both resistors and the bus
-    contact(c, ring_left, *tail)
-    rect(c, "met2", left_res.a.left, tail[0], ring_left.right, tail[1])
-    contact(c, left_res.a, *tail)
+    # TAIL from the well ring to the bus
+    tail = (yp + 4.45, yp + 4.45 + TRACK)
     contact(c, ring_right, *tail)
-    contact(c, right_res.a, *tail)
     rail(c, ring_right.left, tail[0], "TAIL")
 
     # gates
@@ -167,99 +158,149 @@ def draw(layout):
     port(c, "INM", rect(c, "met2", a1.g.left, edge, a1.g.left + 0.6, inm[1]), "met2")
 
     # --------------------------------------------------------------------------
-    # NMOS bias, above the pair
+    # Degeneration
     # --------------------------------------------------------------------------
-    # Tops aligned so the gate straps line up. XMB2 is one finger of the
-    # sinks' own size, a quarter of the sinks it sets.
-    top = pair_ring.well.top + 0.48 + 0.46 + SINK_W + 0.125
-    inner_left = left_ring.outer.right + 0.5 + 0.46
-    x = inner_left + 0.8
+    # One array over the pair, centred on its axis: RSL (A) and RSR (B) in
+    # four 7.5 um segments each, ABBABAAB, with a dummy on VSS at each end.
+    # The pattern is common centroid, and its mirror image about the axis
+    # swaps A and B, so each resistor's wiring is the other's mirror image.
+    pitch = 1.5
+    yr = grid(pair_ring.well.top + 0.48 + 0.91)
+    res = res_array(c, grid(xc - 7.25), yr, w=1, l=7.5, count=len(SEGMENTS), space=pitch - 1)
+    res_ring = tap_ring(c, *box(res.box), kind="p", gap=0.42)
+    low, high = res.low, res.high
+    centre = [grid((b.left + b.right) / 2) for b in low]
+
+    # dummies to the ring
+    ring_inner = res_ring.inner
+    for k in (0, len(SEGMENTS) - 1):
+        side = ring_inner.left if k == 0 else ring_inner.right
+        for b in (low[k], high[k]):
+            rect(c, "met1", min(side, b.left), b.bottom, max(side, b.right), b.top)
+
+    # chains: TAIL, top join, bottom join, top join, source
+    over = (high[0].bottom + 0.9, high[0].bottom + 0.9 + TRACK)
+    for i, j in CHAIN_TOP:
+        if j == i + 1:
+            for layer in ("li", "met1"):
+                rect(c, layer, high[i].right, high[i].bottom, high[j].left, high[i].top)
+        else:
+            for k in (i, j):
+                via(c, high[k].left, over[0], high[k].right, over[1])
+            rect(c, "met2", high[i].left, over[0], high[j].right, over[1])
+    for (i, j), level in zip(CHAIN_BOTTOM, (0.3, 1.1)):
+        under = (yr + level, yr + level + TRACK)
+        for k in (i, j):
+            via(c, low[k].left, under[0], low[k].right, under[1])
+        rect(c, "met2", low[i].left, under[0], low[j].right, under[1])
+
+    # TAIL risers in met2 from the ring's top side
+    for k in CHAIN_TAIL:
+        x = centre[k]
+        via(c, x - 0.2, ring_top.bottom, x + 0.2, ring_top.top)
+        rect(c, "met2", x - 0.2, ring_top.bottom, x + 0.2, yr + 1.9)
+        via(c, low[k].left, yr + 1.5, low[k].right, yr + 1.9)
+
+    # SL and SR risers in met3, landing as far apart as their tracks, so that
+    # both are of one length
+    for k, track in ((CHAIN_SOURCE["SL"], sl), (CHAIN_SOURCE["SR"], sr)):
+        x = centre[k]
+        land = yr + 0.2 + (track[0] - sl[0])
+        drop(c, x, *track)
+        column(c, x, track[0], land + TRACK)
+        via(c, x - 0.19, land, x + 0.19, land + TRACK, "met1", "met3")
+
+    # --------------------------------------------------------------------------
+    # NMOS bias, right of the pair under the bus
+    # --------------------------------------------------------------------------
+    # One device a row, sources to the ring on the left. XMB2 is one finger of
+    # the sinks' own size, a quarter of the sinks it sets.
+    bias_left = grid(pair_ring.well.right + 0.48 + 0.29)
+    x = bias_left + 0.17 + 0.125
+    y = pair_ring.outer.bottom + 0.29 + 0.17 + 0.13
     devices = []
-    for w, l in ((0.5, 0.15), (1, 0.15), (SINK_W, 4), (1, 4), (0.42, 4.5)):
-        m = mos(c, x, top - w, "nfet_01v8", w=w, l=l)
+    for w, l in ((SINK_W, 4), (1, 4), (0.42, 4.5), (1, 0.15), (0.5, 0.15)):
+        m = mos(c, x, y, "nfet_01v8", w=w, l=l)
         devices.append(m)
-        x = m.diff.right + SPACE
-    mn_en, mb3, mb2, mb7, mb5 = devices
-    rails = {net: (top + 0.65 + i * PITCH, top + 0.65 + i * PITCH + TRACK)
-             for i, net in enumerate(("VCN", "VCP", "VBN", "ENB", "EN"))}
-    nbias_ring = tap_ring(c, inner_left, top - SINK_W - 0.125, right_ring.outer.left - 0.96,
-                          rails["EN"][1] + 0.05, kind="p")
-    nbias_bottom = nbias_ring.m1[0]
-    bridge(c, "psdm", left_ring.outer, nbias_ring.outer)
-    bridge(c, "psdm", nbias_ring.outer, right_ring.outer)
+        y = grid(m.box.top + 0.6 + 0.13)
+    mb2, mb7, mb5, mb3, mn_en = devices
+    right_edge = grid(xc + span(4, 8, "shared") / 2) + 0.125 + 0.17
+    nbias_ring = tap_ring(c, bias_left, pair_ring.outer.bottom + 0.29, right_edge, mn_en.box.top + 0.17,
+                          kind="p", gap=0)
+    ring_side = nbias_ring.m1[2]
+    for m in devices:
+        rect(c, "met1", ring_side.right, m.s[0].bottom, m.s[0].left, m.s[0].top)
 
-    # sources to the ring: MIN sd0, MB3 sd0, MB2 sd1, MB7 sd0, MB5 sd0
-    strap(c, [mn_en.sd[0], mb3.sd[0], mb2.sd[1], mb7.sd[0], mb5.sd[0]], nbias_bottom.bottom, nbias_bottom.top)
+    # diodes: XMB2 on VBN, XMB5 on VCN
+    for m in (mb2, mb5):
+        rect(c, "met1", m.d[0].left, m.d[0].top, m.d[0].right, m.g.bottom)
 
-    # VBN: MB3 drain to the MB2 diode, MB2 and MB7 gates
-    rect(c, "met1", mb3.sd[1].left, top - 0.6, mb2.sd[0].right, top - 0.3)
-    rect(c, "met1", mb2.sd[0].left, top, mb2.sd[0].right, mb2.g.bottom)
-    rect(c, "met1", mb2.g.right, mb2.g.bottom, mb7.g.left, mb7.g.top)
-    via(c, mb2.g.left, mb2.g.bottom, mb2.g.right, mb2.g.top)
-    rect(c, "met2", mb2.g.left, mb2.g.bottom, mb2.g.left + 0.6, rails["VBN"][1])
-    rail(c, mb2.g.left, rails["VBN"][0], "VBN")
+    # VBN: XMB2 and XMB7 gates, XMB3 drain
+    for m in (mb2, mb7):
+        x = BUS["VBN"]
+        via(c, x - 0.19, m.g.bottom - 0.07, x + 0.19, m.g.top + 0.07, "met1", "met3")
+    low_end = {"VBN": mb2.g.bottom}
+    y = mb3.d[0].bottom + 0.3
+    contact(c, mb3.d[0], y, y + TRACK)
+    rail(c, mb3.d[0].left, y, "VBN")
 
-    # VCN diode
-    rect(c, "met1", mb5.sd[1].left, top, mb5.sd[1].right, mb5.g.bottom)
-    via(c, mb5.g.left, mb5.g.bottom, mb5.g.right, mb5.g.top)
-    rect(c, "met2", mb5.g.left, mb5.g.bottom, mb5.g.left + 0.6, rails["VCN"][1])
-    rail(c, mb5.g.left, rails["VCN"][0], "VCN")
+    # VCN and VCP
+    x = BUS["VCN"]
+    via(c, x - 0.19, mb5.g.bottom - 0.07, x + 0.19, mb5.g.top + 0.07, "met1", "met3")
+    low_end["VCN"] = mb5.g.bottom
+    y = mb7.d[0].bottom + 0.3
+    contact(c, mb7.d[0], y, y + TRACK)
+    x = BUS["VCP"]
+    rect(c, "met2", x - 0.19, y, mb7.d[0].right, y + TRACK)
+    drop(c, x, y, y + TRACK)
+    low_end["VCP"] = y
 
-    # VCP from MB7
-    p = contact(c, mb7.sd[1], top - 0.4, top)
-    rect(c, "met2", p.left, p.bottom, p.right, rails["VCP"][1])
-    rail(c, p.left, rails["VCP"][0], "VCP")
-
-    # ENB: MIN drain to the MB3 gate
-    p = contact(c, mn_en.sd[1], top - 0.4, top)
-    rect(c, "met2", p.left, p.bottom, p.right, rails["ENB"][1])
-    via(c, mb3.g.left, mb3.g.bottom, mb3.g.right, mb3.g.top)
-    rect(c, "met2", mb3.g.left, mb3.g.bottom, mb3.g.right, rails["ENB"][1])
-    rail(c, p.left, rails["ENB"][0], "ENB")
-
-    # EN: MIN gate strap, extended to the left for its via
-    g = rect(c, "met1", mn_en.g.left - 0.6, mn_en.g.bottom, mn_en.g.right, mn_en.g.top)
-    via(c, g.left, g.bottom, g.left + 0.5, g.top)
-    rect(c, "met2", g.left, g.bottom, g.left + 0.5, rails["EN"][1])
-    rail(c, g.left, rails["EN"][0], "EN")
+    # ENB: XMIN drain to the XMB3 gate; EN to the XMIN gate
+    for b, net in ((mb3.g, "ENB"), (mn_en.d[0], "ENB"), (mn_en.g, "EN")):
+        contact(c, b, b.bottom, min(b.top, b.bottom + TRACK))
+        rail(c, b.left, b.bottom, net)
+        low_end.setdefault(net, b.bottom)
+    low_end["TAIL"] = tail[0]
 
     # --------------------------------------------------------------------------
     # Folding sinks and NMOS cascodes
     # --------------------------------------------------------------------------
-    # Sinks ABBA in 6 um x 4 um fingers with shared dummies on VSS. FR joins
-    # the inner drains below the wide FL track, so the drains need no crossing.
-    row_a = max(nbias_ring.outer.top, left_ring.outer.top, right_ring.outer.top)
+    # Sinks ABBA in 6 um x 4 um fingers with shared dummies on VSS. Both fold
+    # tracks span the four drains, FL under FR, and the inner drains (FR) rise
+    # over FL in met3.
+    row_a = max(nbias_ring.outer.top, res_ring.outer.top)
     ys = grid(row_a + 0.4 + 0.46 + 0.485)
     sinks = mos(c, grid(xc - span(4, 8, "shared") / 2), ys, "nfet_01v8", w=SINK_W, l=4, nf=8, dummy="shared")
     d0, d1, d2, d3 = sinks.d
-    sink_fr = (ys + SINK_W + 0.75, ys + SINK_W + 0.75 + TRACK)
-    sink_fl = (ys + SINK_W + 1.35, ys + SINK_W + 1.35 + TRACK)
-
+    sink_fl = (ys + SINK_W + 0.75, ys + SINK_W + 0.75 + TRACK)
+    sink_fr = (ys + SINK_W + 1.35, ys + SINK_W + 1.35 + TRACK)
     yc = ys + SINK_W + 2.2
     cascode = span(0.5, 2, "split")
     mn3 = mos(c, grid(xc - 0.3 - cascode), yc, "nfet_01v8", w=4, l=0.5, nf=2, dummy="split")
     mn4 = mos(c, grid(xc + 0.3), yc, "nfet_01v8", w=4, l=0.5, nf=2, dummy="split")
     sink_ring = tap_ring(c, sinks.box.left, sinks.box.bottom, sinks.box.right, yc + 4.705, kind="p")
     vss, sink_top, sink_right = sink_ring.m1[0], sink_ring.m1[1], sink_ring.m1[3]
-    bridge(c, "psdm", nbias_ring.outer, sink_ring.outer)
+    bridge(c, "psdm", res_ring.outer, sink_ring.outer)
     implant(c, "nsdm", [mn3.diff, mn4.diff], 0.125)
     strap(c, sinks.s + sinks.dummy, vss.bottom, vss.top)
 
     # drains up to the tracks
-    for d, track in ((d0, sink_fl), (d1, sink_fr), (d2, sink_fr), (d3, sink_fl)):
+    for d in (d0, d3):
         p = contact(c, d, ys + 3.68, ys + 4.0)
-        rect(c, "met2", p.left, p.bottom, p.right, track[1])
-    rect(c, "met2", d1.left, sink_fr[0], d2.right, sink_fr[1])
-    rect(c, "met2", d0.left, sink_fl[0], d3.right, sink_fl[1])
+        rect(c, "met2", p.left, p.bottom, p.right, sink_fl[1])
+    for d in (d1, d2):
+        p = contact(c, d, ys + 3.68, ys + 4.08, "met3")
+        x = grid((p.left + p.right) / 2)
+        column(c, x, p.bottom, sink_fr[1])
+        drop(c, x, *sink_fr)
+    for track in (sink_fl, sink_fr):
+        rect(c, "met2", d0.left, track[0], d3.right, track[1])
 
-    # pair drains up from the input pair
-    xfl, xfr = grid(xc - 1.2), grid(xc + 1.2)
-    drop(c, xfl, *fl)
-    column(c, xfl, fl[0], sink_fl[1])
-    drop(c, xfl, *sink_fl)
-    drop(c, xfr, *fr)
-    column(c, xfr, fr[0], sink_fr[1])
-    drop(c, xfr, *sink_fr)
+    # pair drains up from the input pair, outside the resistor array
+    for x, track, sink_track in ((grid(xc - 9), fl, sink_fl), (grid(xc + 9), fr, sink_fr)):
+        drop(c, x, *track)
+        column(c, x, track[0], sink_track[1])
+        drop(c, x, *sink_track)
 
     # cascode sources down to the tracks
     for m, track in ((mn3, sink_fl), (mn4, sink_fr)):
@@ -399,18 +440,17 @@ def draw(layout):
     # Bus, rings and ports
     # --------------------------------------------------------------------------
     for net, x in BUS.items():
-        low = tail[0] if net == "TAIL" else rails[net][0]
-        column(c, x, low, prails[net][1])
+        column(c, x, low_end[net], prails[net][1])
     port(c, "EN", (BUS["EN"] - 0.15, prails["EN"][1], BUS["EN"] + 0.15, pbias_ring.outer.top), "met3")
     column(c, BUS["EN"], prails["EN"][1], pbias_ring.outer.top)
 
     # VSS rings joined, VIN rings joined
-    for ring in (left_ring, right_ring, nbias_ring):
+    for ring in (res_ring, nbias_ring):
         b = ring.m1[1]
         rect(c, "met1", b.left + 0.5, b.bottom, b.left + 1.5, vss.top)
     b = pbias_ring.m1[0]
     rect(c, "met1", b.left + 0.5, vin_top.bottom, b.left + 1.5, b.top)
-    for ring in (pair_ring, left_ring, right_ring, nbias_ring, sink_ring, mirror_ring, pbias_ring):
+    for ring in (pair_ring, res_ring, nbias_ring, sink_ring, mirror_ring, pbias_ring):
         corners(c, ring)
     port(c, "VSS", vss)
     port(c, "VIN", vin_top)
