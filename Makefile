@@ -17,7 +17,7 @@ space := $(empty) $(empty)
 # Cores for each signoff call, for example JOBS=2 on a shared machine
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all cosim gds model wake signoff test margins mismatch crossings spectra curves pinload flow clean
+.PHONY: all cosim gds centroids model wake signoff test margins mismatch crossings spectra curves pinload flow clean
 
 all: cosim gds model
 
@@ -41,6 +41,10 @@ gds: $(GDS_FILES)
 
 $(GDS_DIR)/%.gds: layout/%.py layout/draw.py
 	$(PYTHON) layout/draw.py $*
+
+# Centroid offsets of the matched groups, read from the GDS
+centroids: gds
+	$(PYTHON) layout/centroids.py
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
