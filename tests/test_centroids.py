@@ -37,7 +37,8 @@ def check(gds):
     rows = {}
     for line in lines[1:-1]:
         cell, group, halves, value, bound, result = re.split(r"\s{2,}", line)
-        rows[(cell, group)] = {"offset": None if value == "-" else float(value), "bound": float(bound), "result": result}
+        offset = None if value == "-" else float(value)
+        rows[(cell, group)] = {"offset": offset, "bound": float(bound), "result": result}
     return run.returncode, rows, lines[-1]
 
 
