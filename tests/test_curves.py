@@ -140,13 +140,15 @@ def write_table(path, scale, columns):
 def make_runs(root):
     freq = np.logspace(1, 9, 321)
     s = 2j * np.pi * freq
-    for corner in ("typical", "slow_cold", "fast_hot"):
+    for corner in ("typical", "sf_cold", "fs_hot"):
         folder = root / f"psrr_curve_{corner}" / "spec" / "psrr_curve" / corner
-        for load in ("50u", "500u"):
-            vout = 1e-3 * (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e8))
-            write_table(folder / f"psrr_{load}.dat", ("frequency", freq),
-                        {"v(vin)": np.ones(freq.size, dtype=complex), "v(vout)": vout})
+        for rail in ("1.6", "1.95"):
+            for load in ("50u", "500u"):
+                vout = 1e-3 * (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e8))
+                write_table(folder / f"psrr_{load}_{rail}.dat", ("frequency", freq),
+                            {"v(vin)": np.ones(freq.size, dtype=complex), "v(vout)": vout})
 
+    for corner in ("typical", "slow_cold", "fast_hot"):
         folder = root / f"step_curve_{corner}" / "spec" / "step_curve" / corner
         time, vout, load = load_step_record()
         write_table(folder / "step.dat", ("time", time), {"v(vout)": vout, "iload_a": load})
@@ -177,6 +179,13 @@ def make_runs(root):
     write_table(folder / "pd_temperature.dat", ("temperature", temperature),
                 {"input_a": 1e-8 * 2 ** (temperature / 15)})
 
+    load = np.array([0, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6])
+    for corner, hot in (("typical", 60e-6), ("fs_hot", 160e-6)):
+        folder = root / f"iq_curve_{corner}" / "spec" / "iq_curve" / corner
+        write_table(folder / "iq_load.dat", ("load_a", load), {
+            "ground_cold_a": np.full(load.size, 45e-6), "ground_room_a": np.full(load.size, 55e-6),
+            "ground_hot_a": hot - (hot - 80e-6) * load / load[-1]})
+
 
 def test_script_draws_every_curve(tmp_path, capsys):
     make_runs(tmp_path / "runs")
@@ -187,11 +196,11 @@ def test_script_draws_every_curve(tmp_path, capsys):
     printed = capsys.readouterr().out
 
     assert status == 0
-    for name in ("psrr", "loop", "step", "wake", "pd_temperature"):
+    for name in ("psrr", "loop", "step", "wake", "pd_temperature", "ground_current"):
         picture = out / f"{name}.png"
         assert picture.read_bytes()[1:4] == b"PNG"
         assert picture.stat().st_size < 100_000
-    assert printed.count("wrote ") == 5
+    assert printed.count("wrote ") == 6
 
 
 def test_script_reads_figures_off_the_curves(tmp_path, capsys):
@@ -206,7 +215,7 @@ def test_script_reads_figures_off_the_curves(tmp_path, capsys):
             figures[label.strip()] = float(value)
 
     # 60 dB less the zero at 10 kHz, 20 dB a decade
-    assert figures["PSRR at 1 MHz, typical, 500u"] == pytest.approx(20.0, abs=0.1)
+    assert figures["PSRR at 1 MHz, typical, 500u, 1.6 V"] == pytest.approx(20.0, abs=0.1)
     # crossover where f^2 (1 + f^2 / 16e12) = 4e12, so 1.820 MHz and 65.53 deg
     assert figures["phase margin, typical, 50u"] == pytest.approx(65.53, abs=0.2)
     assert figures["crossover, typical, 50u"] == pytest.approx(1.820, rel=0.01)
@@ -214,6 +223,8 @@ def test_script_reads_figures_off_the_curves(tmp_path, capsys):
     assert figures["overshoot on release, slow_cold"] == pytest.approx(130.0)
     assert figures["ready after EN, typical"] == pytest.approx(15.2, abs=0.02)
     assert figures["power-down input at 85 C, fast_hot"] == pytest.approx(1e-2 * 2 ** (85 / 15), rel=1e-4)
+    assert figures["ground current at 0 uA, 85 C, fs_hot"] == pytest.approx(160.0)
+    assert figures["ground current at 500 uA, 85 C, fs_hot"] == pytest.approx(80.0)
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
