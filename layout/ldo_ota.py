@@ -214,13 +214,15 @@ def draw(layout):
     # NMOS bias, right of the pair under the bus
     # --------------------------------------------------------------------------
     # One device a row, sources to the ring on the left. XMB2 is one finger of
-    # the sinks' own size, a quarter of the sinks it sets.
+    # the sinks' own size, a quarter of the sinks it sets. The VCN diode XMB5
+    # is lvt like the cascodes it biases.
     bias_left = grid(pair_ring.well.right + 0.48 + 0.29)
     x = bias_left + 0.17 + 0.125
     y = pair_ring.outer.bottom + 0.29 + 0.17 + 0.13
     devices = []
-    for w, l in ((SINK_W, 4), (1, 4), (0.42, 4.5), (1, 0.15), (0.5, 0.15)):
-        m = mos(c, x, y, "nfet_01v8", w=w, l=l)
+    for kind, w, l in (("nfet_01v8", SINK_W, 4), ("nfet_01v8", 1, 4), ("nfet_01v8_lvt", 0.42, 4.5),
+                       ("nfet_01v8", 1, 0.15), ("nfet_01v8", 0.5, 0.15)):
+        m = mos(c, x, y, kind, w=w, l=l)
         devices.append(m)
         y = grid(m.box.top + 0.6 + 0.13)
     mb2, mb7, mb5, mb3, mn_en = devices
