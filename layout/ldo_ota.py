@@ -269,7 +269,9 @@ def draw(layout):
     # --------------------------------------------------------------------------
     # Sinks ABBA in 6 um x 4 um fingers with shared dummies on VSS. Both fold
     # tracks span the four drains, FL under FR, and the inner drains (FR) rise
-    # over FL in met3.
+    # over FL in met3. The lvt cascodes at L 0.35 um are narrower than the
+    # PMOS ones at L 0.5 um, so each is centred under its PMOS twin to keep
+    # the XL and OUT columns straight.
     row_a = max(nbias_ring.outer.top, res_ring.outer.top)
     ys = grid(row_a + 0.4 + 0.46 + 0.485)
     sinks = mos(c, grid(xc - span(4, 8, "shared") / 2), ys, "nfet_01v8", w=SINK_W, l=4, nf=8, dummy="shared")
@@ -277,13 +279,16 @@ def draw(layout):
     sink_fl = (ys + SINK_W + 0.75, ys + SINK_W + 0.75 + TRACK)
     sink_fr = (ys + SINK_W + 1.35, ys + SINK_W + 1.35 + TRACK)
     yc = ys + SINK_W + 2.2
-    cascode = span(0.5, 2, "split")
-    mn3 = mos(c, grid(xc - 0.3 - cascode), yc, "nfet_01v8", w=4, l=0.5, nf=2, dummy="split")
-    mn4 = mos(c, grid(xc + 0.3), yc, "nfet_01v8", w=4, l=0.5, nf=2, dummy="split")
+    pmos_span, nmos_span = span(0.5, 2, "split"), span(0.35, 2, "split")
+    mp3_x, mp4_x = grid(xc - 0.3 - pmos_span), grid(xc + 0.3)
+    inset = grid((pmos_span - nmos_span) / 2)
+    mn3 = mos(c, mp3_x + inset, yc, "nfet_01v8_lvt", w=4, l=0.35, nf=2, dummy="split")
+    mn4 = mos(c, mp4_x + inset, yc, "nfet_01v8_lvt", w=4, l=0.35, nf=2, dummy="split")
     sink_ring = tap_ring(c, sinks.box.left, sinks.box.bottom, sinks.box.right, yc + 4.705, kind="p")
     vss, sink_top, sink_right = sink_ring.m1[0], sink_ring.m1[1], sink_ring.m1[3]
     bridge(c, "psdm", res_ring.outer, sink_ring.outer)
     implant(c, "nsdm", [mn3.diff, mn4.diff], 0.125)
+    implant(c, "lvtn", [mn3.diff, mn4.diff], 0.18)
     strap(c, sinks.s + sinks.dummy, vss.bottom, vss.top)
 
     # drains up to the tracks
@@ -337,8 +342,8 @@ def draw(layout):
     # The OUT pull-up sits beside MP4 rather than with the other enable
     # devices, to keep OUT short.
     yc2 = grid(sink_ring.outer.top + 0.7 + 0.46 + 0.505)
-    mp3 = mos(c, mn3.diff.left, yc2, "pfet_01v8_lvt", w=4, l=0.5, nf=2, dummy="split", gate="bottom")
-    mp4 = mos(c, mn4.diff.left, yc2, "pfet_01v8_lvt", w=4, l=0.5, nf=2, dummy="split", gate="bottom")
+    mp3 = mos(c, mp3_x, yc2, "pfet_01v8_lvt", w=4, l=0.5, nf=2, dummy="split", gate="bottom")
+    mp4 = mos(c, mp4_x, yc2, "pfet_01v8_lvt", w=4, l=0.5, nf=2, dummy="split", gate="bottom")
     mpu = mos(c, mp4.diff.right + 0.6, yc2, "pfet_01v8", w=1, l=0.15)
     track_pl = (yc2 + 4.7, yc2 + 4.7 + TRACK)
     track_pr = (yc2 + 5.3, yc2 + 5.3 + TRACK)
