@@ -154,13 +154,22 @@ The following table lists the cells and how they are matched.
 
 | Cell | Size | Matching and layout points |
 |---|---|---|
-| ldo_ota | 44.6 x 55 um | input pair ABBA in common centroid with dummies at both ends, in its own n-well tied to TAIL; mirror and folding sinks interdigitated ABBA with dummies; cascodes in matched pairs; OUT kept short |
-| ldo_buffer | 17.3 x 19.1 um | follower in its own n-well tied to its source GATE, with dummies; current source and diode as one array with the diode at its centre |
-| ldo_pass | 32.8 x 39.8 um | pass fingers in three rows of one orientation, replica finger at the centre, leakage-sense fingers at the row ends; switch in its own VIN well; straps sized for 2.5 mA |
+| ldo_ota | 44.6 x 58.1 um | input pair ABBA in common centroid with dummies at both ends, in its own n-well tied to TAIL; degeneration resistors in one array ABBABAAB with a dummy segment at each end; the pair's source and fold tracks of equal length in mirrored pairs (FL SL SR FR); mirror and folding sinks interdigitated ABBA with dummies; lvt NMOS cascodes each centred under its PMOS twin; OUT kept short |
+| ldo_buffer | 49.3 x 35.6 um | current source, injection fingers and both diodes as one array of 32 units in three rows with end dummies, the middle row half a pitch over so that one injection finger sits at the centre and the other two three pitches either side, the diode pairs on the axis; GATE collected low in each row and in a column beside the array, clear of the IB straps, which lie under VIN; injection resistor folded in the array's VIN well and its four MOS capacitors beside it, away from GATE; follower in its own small n-well on GATE inside a substrate ring |
+| ldo_pass | 32.8 x 33.2 um | pass fingers in three rows of one orientation, replica finger at the centre, leakage-sense fingers at the row ends; switch in its own VIN well; straps sized for 2.5 mA; minimum-load mirror in three rows round its diode, its gate device in the width bin of the current limit's replica sink |
 
-The OTA output net OUT carries 4.1 fF of wiring inside ldo_ota and 2.2 fF inside ldo_buffer (extracted), against the 0.1 pF that the loop can spare. The core's estimate of 15 fF for the wiring between the two stays in ldo_core.
+The following table gives the wiring capacitance of the loop's two high-impedance nets, summed from the extracted netlists of this revision.
 
-A planted layout fault (tests/cases/faults/follower_in_vin_well.patch) joins the follower's n-well to the VIN well, and ldo_buffer's configuration requires LVS to refuse it.
+| Net | Inside ldo_ota | Inside ldo_buffer | Inside ldo_pass |
+|---|---|---|---|
+| OUT (IN of ldo_buffer) | 4.23 fF | 2.18 fF | |
+| GATE | | 26.99 fF | 24.78 fF |
+
+The loop can spare about 0.1 pF on OUT. GATE is budgeted by the follower's pole: at fast_hot the follower's conductance is 0.168 mS, so 80 MHz allows 0.334 pF on GATE in all, of which the drawn pass array takes 0.26 pF. The core's estimate of 15 fF for the wiring between the blocks stays in ldo_core.
+
+layout/centroids.py (`make centroids`) extracts the devices of build/gds with KLayout, finds the matched groups by their nets (the OTA's input pair, degeneration resistors, folding sinks and mirror, and the pass array's replica finger against the array) and prints each group's centroid offset. It fails when an offset exceeds its bound (0.1 um, and half a finger pitch for the replica) or when a group cannot be found. Every offset of the drawn core is 0.000 um. The test suite runs it on the drawn core and on a planted fault, tests/cases/faults/ota_pair_aabb.patch, which draws the input pair AABB: that copy reads 10.28 um on the pair and fails, although it passes DRC and LVS.
+
+A second planted layout fault (tests/cases/faults/follower_in_vin_well.patch) joins the follower's n-well to the VIN well, and ldo_buffer's configuration requires LVS to refuse it.
 
 ## 5 Use
 
@@ -189,6 +198,7 @@ The following table lists the other make targets.
 | pinload | switching charge of the sequencer's outputs into the core at the five corners, behind the flow's output loads |
 | curves | the datasheet's curves, from the curve benches of benches/curves.toml, plotted into doc/curves by doc/plot_curves.py |
 | spectra | supply ripple from 1 kHz to 100 MHz and the rectifier's ripple shapes on the fitted model, recorded in doc/spectra.rst; writes nothing when a card of its fit run misses a row of the model bench |
+| centroids | centroid offsets of the matched groups, read from build/gds |
 | margins | saturation margins of the OTA and follower at the five corners (schematic, since it reads device parameters) |
 | mismatch | 30-sample mismatch of the reg bench at the five corners, with mean, sigma, three sigma and worst sample |
 | crossings | reg, psrr, loop and step at the crossings of the ranges that no corner covers |
