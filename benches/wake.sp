@@ -25,13 +25,9 @@ Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Rload vout 0 2.4k
 
-* A 2 ns step limit: with the default 5 ns, a step rejected inside a clock
-* edge at slow_cold sent ngspice back behind the time that Icarus had reached
-* ("time reversal in Icarus Shim VPI"), which voids the run. The run ends
-* past 35 us so the final value is read inside it.
 .control
 save v(half) v(en) v(en_amp) v(ready) v(vout) v(ilim0) v(ilim1) v(ilim2)
-tran 5n 35.5u 0 2n
+tran 5n 35u
 let threshold = v(half)[0]
 
 * final value and the moment READY rises

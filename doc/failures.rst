@@ -427,65 +427,25 @@ Fix
    The no-load phase margin is then at least 48.6 degrees (loop bench,
    iload 0, five corners).
 
-24. Wake run voided by a time reversal in the Icarus shim
----------------------------------------------------------
+24. Wake runs voided by a time reversal in the Icarus shim
+----------------------------------------------------------
 
 With the injection path in place, the wake bench stopped with "time reversal
-in Icarus Shim VPI" at 9.5 us at slow_cold and sf_cold, and signoff voided
-the runs.
+in Icarus Shim VPI" at 9.5 us at slow_cold and sf_cold, and the porwake bench
+at typical (200 us ramp) and sf_cold (5 and 50 us ramps), always 3.5 ns into
+a rising clock edge. signoff voided those runs.
 
 Cause
-   A transient step that ngspice rejected inside a clock edge took it back
-   behind the time that d_cosim had already advanced Icarus to. The new
-   nodes changed the step control enough to land a rejection there.
+   The d_cosim wrapper's input bridges kept the XSPICE default delay of
+   1 ns, so each clock edge reached Icarus 1 ns after the analog crossing,
+   and Icarus ran ahead to the flops' new outputs at that later time. When
+   the analog solver then accepted a step short of it, the shim was asked
+   to go back. The new nodes changed the step control enough to land such a
+   step inside an edge.
 
 Fix
-   The wake bench limits its step to 2 ns and runs to 35.5 us. All five
-   corners then complete (wake bench, slow_cold, sf_cold and typical).
-
-25. OTA folding node below its pole budget
-------------------------------------------
-
-The row that reads the OTA's folding node (ota_second_pole, at least
-80 MHz, the loop budget's eight times the highest crossover) read 68.5 MHz
-at fast_hot on the schematic and 62.6 MHz extracted (ota_pole bench,
-``signoff run signoff/ldo_ota.toml``).
-
-Cause
-   The folding sinks are 4 um long for matching. With regular-threshold
-   cascodes the sinks sat close enough to triode at fast_hot that their
-   gate-to-drain capacitance loaded FL and FR, and the cascodes' 2 uA gave
-   little gm to drive it.
-
-Fix
-   Tried on the schematic (ota_pole bench at typical, slow_cold and
-   fast_hot): one cascode finger a side (59.6 MHz, worse), cascodes twice
-   as wide (69.6 MHz), 5 and 6 uA folding sinks with wider cascodes (83.2
-   and 95.6 MHz, but the PMOS cascode's margin fell to 46 mV at fs_hot and
-   the regulation error at fs_hot rose from 0.69 to 2.06 %, reg bench), and
-   cascodes at L 0.35 um (78.3 MHz). The cascodes are now lvt at L 0.35 um,
-   with the VCN diode lvt too so that it tracks them. That gives 92.2 MHz at
-   fast_hot on the schematic, the least phase margin rises from 54.78 to
-   56.28 degrees (loop bench, five corners), and gate_headroom reads
-   0.843 V at sf_cold against 0.85 V. The cascode's own margin at sf_cold,
-   0.5 mA, 1.6 V falls from 59 to 40 mV, the sinks' rises from 78 to 98 mV
-   (make margins, schematic); a VCN diode at L 3 um balanced them at 67 and
-   71 mV but put the pole back at 68.7 MHz.
-
-26. Follower pole under its row once judged on the drawn pass array
--------------------------------------------------------------------
-
-With ldo_pass listed with its layout in ldo_buffer's configuration, the
-first drawing of the new follower read 79.2 MHz at fast_hot against the
-80 MHz buffer_pole row (``signoff run signoff/ldo_buffer.toml``).
-
-Cause
-   At fast_hot the follower runs at Vsg 0.12 V and 14 uA, so its
-   conductance is only 0.168 mS. The drawn pass array's gate is 0.26 pF, and
-   the first drawing put about 0.064 pF more on GATE through a large follower
-   well and wide bars.
-
-Fix
-   A smaller follower well on GATE, thinner GATE and VIN bars and small
-   drain vias. The same command then gave 80.8 MHz at fast_hot, 95.9 MHz at
-   typical and 113.0 MHz at slow_cold.
+   The input bridges delay by 1 ps. A 2 ns step limit on the wake bench
+   alone had also cleared it there, and was dropped again. The wake bench
+   then completed at every corner, and the porwake bench at every ramp of
+   typical and sf_cold (``signoff sim signoff/ldo.toml wake`` and
+   ``porwake``, extracted core), with READY 1 ns earlier than before.

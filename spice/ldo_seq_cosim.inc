@@ -4,8 +4,10 @@
 * Build the logic with "make cosim" before a run. signoff links the .vvp
 * named through $ROOT into each run folder, so plain ngspice needs that
 * path edited. VIN is left open because the output bridges swing from 0 to
-* {vdd}, and it keeps the pin order of the hardened macro. The bridges keep
-* the XSPICE default delay of 1 ns.
+* {vdd}, and it keeps the pin order of the hardened macro. The output bridges
+* keep the XSPICE default delay of 1 ns. The input bridges delay by 1 ps
+* only: with 1 ns, Icarus ran ahead to events that the analog steps had not
+* reached, and ngspice stopped with a time reversal in the Icarus shim.
 
 .subckt ldo_seq_cosim VIN VSS CLK EN POR_N PGOOD EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 READY
 
@@ -14,7 +16,7 @@
 * ----------------------------------------------------------------------------
 Ainputs [%vd(CLK VSS) %vd(EN VSS) %vd(POR_N VSS) %vd(PGOOD VSS)]
 + [clk_d en_d por_d good_d] seq_sense
-.model seq_sense adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model seq_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 
 * ----------------------------------------------------------------------------
 * Sequencer
