@@ -1,4 +1,4 @@
-* lightstep.sp : ringing of the gated minimum load below 50 uA
+* lightstep.sp : steps from no load, for the gated minimum load
 .include spice/ldo_core.spice
 
 *------------------------------------------------------------------------------
@@ -21,14 +21,15 @@ Rl2   en   ilim2   1k
 *------------------------------------------------------------------------------
 Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-Iload vout 0 PWL(0 0 2u 0 3u 10u 22u 10u 23u 0 42u 0)
+Iload vout 0 PWL(0 0 2u 0 3u 10u 22u 10u 23u 0 45u 0 46u 500u 65u 500u 66u 0 85u 0)
 
 * The gated load closes a loop of its own (pass current, replica sink,
 * gate of the load) that the Tian break at FB does not cut. Its ringing is
-* read as the peak-to-peak output over the last 5 us after each edge.
+* read as the peak-to-peak output over the last 5 us after each edge. A full
+* step from no load to 0.5 mA and back follows, outside the specified range.
 .control
 save v(vout)
-tran 5n 42u
+tran 5n 85u
 meas tran up_max max v(vout) from=17u to=22u
 meas tran up_min min v(vout) from=17u to=22u
 meas tran down_max max v(vout) from=37u to=42u
@@ -41,5 +42,12 @@ let ring = max(ring_up, ring_down)
 echo "light_ringing_mv = $&ring"
 echo "light_step_low_v = $&lowest_v"
 echo "light_step_high_v = $&highest_v"
+meas tran idle_v find v(vout) at=45u
+meas tran full_low_v min v(vout) from=45u to=65u
+meas tran full_high_v max v(vout) from=65u to=85u
+let full_down = 1000*(idle_v - full_low_v)
+let full_up = 1000*(full_high_v - idle_v)
+echo "no_load_step_down_mv = $&full_down"
+echo "no_load_step_up_mv = $&full_up"
 .endc
 .end

@@ -9,16 +9,22 @@ specification and the plan alone. The findings are those of the document
 Design Review of the Architecture Plan, section "Failing cases", numbered R1
 to R10 as there. A second review of the plan, again by reading only, raised
 two more cases (S1 and S2). The first circuit was then reviewed by
-simulation (cases T1 to T9). The tables below give the failing case, its
-severity, the fix or the reason for none, and the bench that covers it.
+simulation (cases T1 to T9), and the completed specification once more
+(cases U1 to U10). Before the output stage was redesigned for U2 and U3, its
+plan was reviewed by simulation on its own (cases P1 to P7). The tables below
+give the failing case, its severity, the fix or the reason for none, and the
+bench that covers it.
 
 The figures of sections 2 and 3 come from ``signoff run signoff/ldo.toml`` on
 the first circuit, all schematic with estimated wire loads, at the typical,
 slow_cold and fast_hot corners and over its 30-sample fixed-seed mismatch
 run. Those of section 4 come from the same command on the revision that added
 the power-good, the release clamp and the new limit threshold, at five corners, with ldo_ota,
-ldo_buffer and ldo_pass extracted.
-The README gives the current figure of every row.
+ldo_buffer and ldo_pass extracted. Those of sections 5 and 6 come from
+``signoff sim signoff/ldo.toml`` on the revision with the ripple injection
+and the gated minimum load, at five corners with the three drawn blocks
+extracted, unless another run is named. The README gives the current figure
+of every row.
 
 2. Findings of the first review
 -------------------------------
@@ -255,3 +261,203 @@ extracted netlists, unless a run is named.
      - misses the stretch row
      - None in this round.
      - psrr_1m_stretch 11.84 dB at fs_hot, 500 uA, 1.6 V, listed as open.
+
+5. Cases of the review of the output-stage plan
+-----------------------------------------------
+
+The plan for U2 and U3 (ripple injection into the follower's source and a
+minimum load that acts only at light load, with a throttle on the follower's
+source at first) was reviewed by simulation before it was built, on an early
+schematic of each part with ideal sources where a part was missing. The
+following table lists its seven cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with its figure
+   * - P1
+     - The injection fingers' low pass (about 300 kohm) hung on the
+       follower's own bias diode, so that diode node, and with it the
+       follower's current, moved near the low pass's corner.
+     - risks PSRR below 100 kHz and the follower's bias
+     - The injection fingers have a diode of their own (XMDF), fed from a
+       fifth sink of ldo_bias (IB_FF), with its own power-down pull-up
+       (Design failures, section 21).
+     - psrr bench: psrr_to_100k 24.37 dB at worst (sf_cold, 500 uA,
+       1.6 V).
+   * - P2
+     - A throttle that cut the follower's source at light load left the
+       disconnect switch saturated at full load hot, and the phase margin
+       fell to 29.6 degrees at fs_hot. A unity-gain shift of the gate drive
+       needs at least 0.5 V of Vsg change to both cut the source at no load
+       and hold the switch in triode at full load, and 0.33 V is available.
+     - fails phase margin
+     - The throttle was dropped and the switch's gate is back on its
+       enable. Three throttles were tried and each lost the loop (Design
+       failures, section 22). The minimum load is gated by the pass
+       current instead.
+     - phase_margin 54.14 degrees at worst (sf_cold, 500 uA, 1.95 V).
+   * - P3
+     - With the throttle, the output rose to 1.3995 V after an overload was
+       released.
+     - fails overload_release
+     - Fixed with P2.
+     - overload bench: release peak 1.2941 V at worst (fs_hot, 50 uA).
+   * - P4
+     - With a minimum load that vanished at light load, the no-load phase
+       margin was 30.6 to 40 degrees. The loop needs about 15 uA of pass
+       current at no load.
+     - fails the 45-degree light-load aim
+     - The gated load keeps a floor of twenty times the sense fingers'
+       leakage plus 0.5 uA, less 1/64 of the pass current, and a ratio of
+       20 rather than 80 keeps its own loop gain low (Design failures,
+       section 23).
+     - phase_margin_light_load 47.61 degrees at worst (typical, no load,
+       1.95 V); light_load_ringing 0 mV after 10 uA steps from and to no
+       load (lightstep bench).
+   * - P5
+     - A fixed injection gain sized without the new minimum load misses the
+       20 dB aim at 1 MHz where the best gain is highest (0.5 mA, 1.6 V).
+     - misses the 20 dB aim
+     - Injection sized with the gated load in place: three of the 28 source
+       fingers. Four over-cancel at 50 uA, 1.95 V.
+     - psrr_1m_stretch 20.06 dB at worst (fast_hot, 500 uA, 1.6 V).
+   * - P6
+     - With the switch's gate on the throttle node, the switch dropped 21 to
+       24 mV at slow_cold and full load, over its 20 mV budget.
+     - breaks the headroom budget
+     - Fixed with P2: the switch's gate is on its enable again.
+     - gate_headroom 0.846 V at worst (sf_cold, 1.6 V).
+   * - P7
+     - A step from no load to 0.5 mA undershot by 290 mV hot with the
+       throttle.
+     - outside the specified range, none against a row
+     - Fixed with P2 for the hot corners. The datasheet states the step
+       from no load.
+     - lightstep bench, 0 to 0.5 mA and back in 1 us: 199 to 215 mV down
+       and up to 217 mV up at typical, slow_cold and sf_cold, 103 to
+       143 mV at fast_hot and fs_hot.
+
+6. Cases of the review of the completed specification
+-----------------------------------------------------
+
+The completed specification, signed off at five corners with the core
+extracted, was reviewed by simulation in the document Design Review of the
+Architecture Plan, section "Review of the Completed Specification". The
+following table lists its ten cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with its figure
+   * - U1
+     - ``make wake`` failed on a fresh clone: it built the sequencer but not
+       the GDS that signoff needs for the drawn blocks.
+     - the first command a user runs fails
+     - Every make target that runs a configuration builds the sequencer and
+       the GDS first, and the signoff targets take JOBS.
+     - ``make wake`` in the fresh clone of .ci/run's check, with an empty
+       HOME.
+   * - U2
+     - The always-on leakage load drew ten times the array's leakage at
+       every load: ground current at 0.5 mA of 308 uA at fast_hot and 564 uA
+       at fs_hot, and 293 uA of input current at no load at fast_hot.
+     - a product fault, no row
+     - A minimum load gated off by the pass current through half of the
+       current limit's replica sink, twenty times the sense fingers'
+       leakage plus a 0.5 uA floor. New rows ground_current_all,
+       input_current_no_load, output_light_load, output_ten_ua and
+       phase_margin_light_load.
+     - ground_current_all 79.90 uA at worst (fs_hot, 1.95 V). The no-load
+       input current reads 158.25 uA at fs_hot and 105.31 uA at fast_hot,
+       1.95 V, over its 100 uA row, which stays open with three recorded
+       attempts (Design failures, section 22). Output with no load 1.2001 to
+       1.2181 V.
+   * - U3
+     - PSRR at 1 MHz 11.8 to 14.7 dB at every corner against the 18 dB
+       stretch row.
+     - misses psrr_1m_stretch
+     - Feed-forward ripple cancellation: three of the follower's source
+       fingers take their gate through a 110 kHz low pass and inject the
+       rail ripple into GATE. Its gain is fixed, about a tenth of the
+       ripple, and not a replica of the array's 1/(gm ro); it reaches the
+       20 dB aim with little to spare.
+     - psrr_1m_stretch 20.06 dB at worst (fast_hot, 500 uA, 1.6 V); a 50 mV
+       ripple at 1 MHz gives the AC figure within 0.08 dB at its
+       fundamental and 20.03 dB peak to peak (ripple bench). Phase margin
+       54.14 degrees at worst, 0.9 degrees under the 55-degree aim.
+   * - U4
+     - buffer_pole was judged with the pass array's schematic, and read
+       77.4 MHz at fast_hot with the pass array drawn. GATE crossed every
+       gate of the current-source mirror (7.1 fF to IB).
+     - fails a block row once judged as drawn
+     - ldo_pass listed with its layout in ldo_buffer's configuration; GATE
+       routed clear of the IB straps, a smaller follower well (Design
+       failures, section 26).
+     - ``signoff run signoff/ldo_buffer.toml``: buffer_pole 80.8 MHz at
+       fast_hot; GATE to IB 4.37 fF.
+   * - U5
+     - pass_gm_ro and ota_dc_gain hardly move with the layout.
+     - the block rows guard little
+     - New rows that read the drawing: pass_gate_cap (ldo_pass),
+       buffer_gate_cap (ldo_buffer) and ota_second_pole (ldo_ota), each with
+       its limit from the follower's or the loop's pole budget. The OTA's
+       folding node first missed its 80 MHz and was redesigned (Design
+       failures, section 25).
+     - ``signoff run`` on the block configurations: pass_gate_cap 0.260 pF
+       (at most 0.27), buffer_gate_cap 0.0617 pF (at most 0.064),
+       ota_second_pole 83.4 MHz (at least 80), each at fast_hot.
+   * - U6
+     - Degeneration resistors 37 um apart, uneven routing into the pair,
+       no ring at the follower's well, and a layout fault that only LVS can
+       catch.
+     - offset and matching slips go unseen
+     - Degeneration in one common-centroid array, the pair's source and
+       fold tracks of equal length in mirrored pairs, a substrate ring round
+       the follower's well, and layout/centroids.py with the planted
+       ota_pair_aabb fault. The INM and INP routing was not changed.
+     - ``make centroids``: every offset 0.000 um (the old layout read
+       36.99 um on the resistors); the planted AABB pair reads 10.28 um and
+       fails. FL and FR carry 20.51 and 19.41 fF, INM and INP still 10.99
+       and 8.32 fF.
+   * - U7
+     - The model carried no dropout, its agreement row could not see the
+       supply path, and the spectra were written from failed fits.
+     - the model misses a quantity of the specification
+     - Dropout from a triode law with the OTA and gate floors, agreement
+       from 1 to 10 MHz and off the fit, the fit's residuals with limits,
+       spectra only from a passing fit, and the new output stage in the
+       model.
+     - model bench rows in the README's results.
+   * - U8
+     - The wrapper's bit order and the asynchronous inputs' timing were
+       unguarded.
+     - the wrapper and timing constraints are unguarded
+     - sequencer_wrapper row with the planted ilim_reversed_in_wrapper
+       fault, false hold paths and a 2 ns bound on EN, POR_N and PGOOD,
+       hold at ff_n40C_1v95, output loads from the pinload bench.
+     - seq and flow benches, figures in the README.
+   * - U9
+     - Test inputs written here sat inline in tests/*.py and the fault
+       patches in tests/faults/.
+     - breaks a rule of the specification
+     - Moved to tests/cases/.
+     - tests.
+   * - U10
+     - A load release from 0.5 mA to 50 uA in 1 us lifts the output by
+       about 135 mV, and no row judges it.
+     - none against a row
+     - Held, not bettered: the new output stage does not act on a release.
+       Stated in the datasheet.
+     - step bench release case: 136.9 mV at worst (typical, 1.6 V), 94 to
+       109 mV hot.
