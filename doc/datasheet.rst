@@ -23,8 +23,13 @@ wake-up logic. READY tells that logic when the output can be loaded.
 A folded-cascode OTA compares the divided output with VREF. Its output, its
 compensation network and a PMOS source follower are referenced to VIN, and the
 follower drives the gate of a pfet_01v8_lvt pass array, so the pass gate
-follows rail ripple with a low and constant drive impedance. A beta multiplier
-biases every block. A replica finger of the pass array feeds a current limit
+follows rail ripple with a low and constant drive impedance. Above 110 kHz
+three of the follower's current-source fingers inject the ripple into the
+gate, so the gate moves about a tenth further than VIN and cancels what the
+pass array's own output resistance lets through. A minimum load inside the
+pass block keeps the lvt array's gate below VIN when it leaks hot and fast,
+and is switched off by the pass current as the real load rises. A beta
+multiplier biases every block. A replica finger of the pass array feeds a current limit
 stepped in three bits for soft start, and a release clamp holds the output's
 slew when an overload ends. A power-good comparator on the feedback node and a
 SystemVerilog sequencer on the 1 MHz clock bring the regulator up in order and
@@ -181,9 +186,10 @@ nothing.
 
 .. include:: datasheet_table.rst
 
-The following figures are printed by the same run, and no row judges them.
-The ground current at the hot corners comes from ``signoff sim
-signoff/ldo.toml iq`` at those corners, where the iq bench has no row.
+The following figures are printed by the same benches, and no row judges
+them. They come from ``signoff sim signoff/ldo.toml`` on this revision with
+the drawn blocks extracted, and the ground current at 50 uA from ``make
+curves``.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +207,8 @@ signoff/ldo.toml iq`` at those corners, where the iq bench has no row.
    * - Power-good hysteresis at FB
      - 6.9 to 8.4 mV
      - pgood
-   * - Top limit during a 100 ohm overload
-     - 1.23 mA (sf_cold) to 1.93 mA (fs_hot)
+   * - Top limit during a 100 ohm overload, into the load
+     - 1.23 mA (sf_cold) to 2.20 mA (fs_hot)
      - overload
    * - Rail at which the power-on reset releases, 1 ms ramp
      - 0.98 V (fast_hot) to 1.14 V (sf_cold)
@@ -210,9 +216,15 @@ signoff/ldo.toml iq`` at those corners, where the iq bench has no row.
    * - Rail when READY rises, 1 ms ramp
      - 1.25 V (fast_hot) to 1.47 V (sf_cold)
      - porwake
-   * - Ground current at 0.5 mA, fast_hot and fs_hot
-     - 308 and 564 uA
-     - iq
+   * - Ground current at 50 uA, 85 C, fs_hot
+     - 149 uA
+     - iq_curve
+   * - Output rise on a load release, 0.5 mA to 50 uA in 1 us
+     - 94 mV (fs_hot) to 137 mV (typical)
+     - step
+   * - Output excursion for a step from no load to 0.5 mA and back in 1 us
+     - 199 to 217 mV cold and at typical, 103 to 143 mV hot
+     - lightstep
 
 The power-on reset's own supply current is 33 pA, as measured by the review
 of the first circuit on the same block, so it takes no share of the ground
@@ -356,17 +368,24 @@ their synchronisers or drives an output.
 ----------------
 
 Light load
-   Below the specified 50 uA the output still regulates. With no load and
-   10 uA at fast_hot, 1.95 V it reads 1.2013 V, because a leakage-tracking
-   minimum load inside ldo_pass draws about ten times the pass array's own
-   leakage (lightload bench). At slow_cold and typical that load is negligible,
-   and the loop's phase margin at no load falls to 39 and 42 degrees. That
-   load also raises the ground current hot and fast, to the figures of
-   section 4.
+   Below the specified 50 uA the output still regulates, within 1.2001 to
+   1.2181 V with no load and at 10 uA at every corner (output_light_load and
+   output_ten_ua rows). A minimum load inside ldo_pass draws twenty times the
+   leakage of four off fingers of the array plus 0.5 uA, and the pass
+   current switches it off through half of the current limit's replica sink
+   as the load rises, so it draws nothing at 0.5 mA. At 85 C on the fs
+   process it stays on up to about 0.3 mA, and the input current with no
+   load is 158 uA at 1.95 V, over the project's 100 uA aim. The phase margin
+   with no load is at least 47.6 degrees (phase_margin_light_load row), and
+   a 10 uA step from and to no load settles without ringing (lightstep
+   bench). A step from no load to 0.5 mA in 1 us moves the output by up to
+   217 mV cold, about twice the specified step's undershoot.
 
 Overload
-   The current limit's top code holds the output current at 1.23 to 1.93 mA
-   with the output shorted, 3.7 to 3.9 times the largest load hot and fast.
+   The current limit's top code holds the output current at 1.23 to 2.20 mA
+   with the output shorted, 4.1 to 4.4 times the largest load hot and fast.
+   The earlier figure of 1.93 mA at fs_hot left out the share that the
+   always-on minimum load took from the same limited current.
    It cannot be lower, because with the output in regulation the limit is
    lowest at sf_cold and must stay above the 0.5 mA load there with
    mismatch. After a 100 ohm overload of 20 us is released, the
@@ -374,8 +393,9 @@ Overload
    without overshoot above 1.3 V (overload_release row). While the clamp acts
    the output rises in small steps, about 0.1 V at some 15 MHz, which also
    show during wake-up and end before READY. A load that falls from 0.5 mA to
-   50 uA within 1 us lifts the output by about 135 mV, slower than the clamp's
-   threshold, and no row judges that edge.
+   50 uA within 1 us lifts the output by 94 mV (fs_hot) to 137 mV (typical),
+   slower than the clamp's threshold, and no row judges that edge. The
+   output-stage changes of this revision leave it where it was.
 
 Slow rails
    The power-on reset is a delay on VIN, so a rail that rises over a
