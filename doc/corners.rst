@@ -129,9 +129,8 @@ loop and step benches sweep both rails at every corner and the reg bench
 sweeps the rail itself, so the two ff, 85 C crossings with resistors and
 capacitors high (1.6 and 1.95 V) give the same figures. The following table
 gives the worst value of each row at each crossing, from that command on the
-revision that drew the core. It was not run again after the power-good
-comparator, the release clamp and the new limit threshold were added, so
-those changes are covered at the five corners of ``signoff run`` only.
+revision with the ripple injection, the gated minimum load and the lvt OTA
+cascodes.
 
 .. list-table::
    :header-rows: 1
@@ -146,80 +145,91 @@ those changes are covered at the five corners of ``signoff run`` only.
      - Undershoot (mV)
    * - ss_cold_high
      - ss, -20 C, 1.95 V, high
-     - 0.054
-     - 23.62
-     - 12.93
-     - 12.01
-     - 54.84
-     - 106.1
+     - 0.062
+     - 25.03
+     - 22.32
+     - 12.67
+     - 54.29
+     - 107.0
    * - ff_hot_low
      - ff, 85 C, 1.6 V, low
-     - 0.095
-     - 25.95
-     - 12.47
-     - 10.76
-     - 58.30
-     - 61.4
+     - 0.285
+     - 27.63
+     - 20.06
+     - 18.69
+     - 59.83
+     - 88.8
    * - ss_cold_rc_low
      - ss, -20 C, 1.6 V, low
-     - 0.068
-     - 27.79
-     - 13.38
-     - 11.63
-     - 55.35
-     - 79.2
+     - 0.076
+     - 28.49
+     - 22.29
+     - 15.96
+     - 54.47
+     - 80.2
    * - ff_hot_rc_high_low
      - ff, 85 C, 1.6 V, high
-     - 0.102
-     - 21.98
-     - 12.30
-     - 11.24
-     - 57.24
-     - 88.8
+     - 0.324
+     - 24.43
+     - 19.90
+     - 16.21
+     - 60.43
+     - 125.0
    * - ff_hot_rc_high_high
      - ff, 85 C, 1.95 V, high
-     - 0.102
-     - 21.98
-     - 12.30
-     - 11.24
-     - 57.24
-     - 88.8
+     - 0.324
+     - 24.43
+     - 19.90
+     - 16.21
+     - 60.43
+     - 125.0
    * - tt_cold
      - tt, -20 C, 1.8 V, typical
-     - 0.043
-     - 25.35
-     - 12.98
-     - 12.11
-     - 55.77
-     - 96.2
+     - 0.057
+     - 26.74
+     - 22.28
+     - 13.80
+     - 55.35
+     - 97.2
    * - tt_hot
      - tt, 85 C, 1.8 V, typical
-     - 0.109
-     - 24.29
-     - 12.39
-     - 11.64
-     - 59.25
-     - 101.4
+     - 0.150
+     - 26.32
+     - 20.77
+     - 16.69
+     - 59.13
+     - 121.4
 
-Every row holds at every crossing. The stretch row psrr_1m_stretch (18 dB)
-is missed at each of them, as at the five corners.
+Every row holds at every crossing, the stretch row psrr_1m_stretch (18 dB)
+included, and the phase margin from no load (phase_margin_light_load, 45
+degrees) reads 45.43 degrees at worst (ss_cold_rc_low). The design aims of
+this revision are not all met there: PSRR at 1 MHz reads 19.90 dB at the
+ff, 85 C crossings with resistors and capacitors high against the 20 dB aim,
+the phase margin 54.29 and 54.47 degrees at the ss, -20 C crossings against
+55 degrees, and the undershoot 125.0 mV at the ff, 85 C crossings with
+resistors and capacitors high and 121.4 mV at tt_hot against 120 mV. The
+undershoot hot rose by about 20 mV with this revision (101.4 mV at tt_hot
+before). The likely cause is that the always-on leakage load kept the pass
+array well above 50 uA before the step when hot, where the gated load lets
+it start from little more than the load itself. That cause was reasoned
+from the circuit and not isolated by a run of its own.
 
 5. Design margins and the drawn core
 ------------------------------------
 
-Before the core was drawn, the schematic was held to an undershoot of at most
-135 mV, a PSRR at 1 MHz of at least 11 dB and a phase margin of at least
-55 degrees at every corner and crossing, so that the drawn core's capacitance
-on the OTA output could be afforded. On the schematic the least phase margin
-was 56.0 degrees (sf_cold, 0.5 mA, 1.95 V, ``signoff sim --schematic``). With
-the three blocks extracted the undershoot (108.96 mV at worst) and the PSRR at
-1 MHz (11.84 dB at worst) keep those margins, but the phase margin reads
-53.21 degrees at sf_cold in ``signoff run`` on this revision, and read 54.84
-degrees at the ss_cold_high crossing on the revision that drew the core. That
-is 1 to 2 degrees under the 55-degree aim and 3 degrees or more above the
-50-degree row. The drawn core costs about 2 degrees there, from the wiring of
-the pass array's switched supply (133 fF) and its gate rather than from OUT,
-whose wiring extracts at 4.1 fF in ldo_ota and 2.2 fF in ldo_buffer. The
-power-good comparator's input pair on FB costs another 0.7 degrees (53.97
-against 53.33 degrees at sf_cold, 0.5 mA, 1.95 V, loop bench with its FB input
-moved to a source of its own).
+The aims of this revision are a PSRR at 1 MHz of at least 20 dB, a phase
+margin of at least 55 degrees and an undershoot of at most 120 mV at every
+corner and crossing. On the schematic the least phase margin is 56.28
+degrees (slow_cold, 0.5 mA, 1.95 V, ``signoff sim --schematic``), after the
+OTA's cascodes became lvt (54.78 degrees before, Design failures, section
+25). With the three blocks extracted it reads 54.14 degrees at sf_cold,
+0.5 mA, 1.95 V (``signoff sim signoff/ldo.toml loop``), so the drawn core
+costs about 2 degrees there, as it did on the earlier revision (56.0
+against 53.21 degrees), mostly from the wiring of the pass array's switched
+supply and its gate rather than from OUT, whose wiring extracts at 4.23 fF
+in ldo_ota and 2.18 fF in ldo_buffer. PSRR at 1 MHz reads 20.06 dB at worst
+at the corners and the undershoot 109.4 mV, both within their aims. The
+power-good comparator's input pair on FB cost 0.7 degrees of phase margin
+when it was added (53.97 against 53.33 degrees at sf_cold, 0.5 mA, 1.95 V,
+loop bench with its FB input moved to a source of its own, on that
+revision).
