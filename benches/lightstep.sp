@@ -29,7 +29,7 @@ Iload vout 0 PWL(0 0 2u 0 3u 10u 22u 10u 23u 0 45u 0 46u 500u 65u 500u 66u 0 85u
 * step from no load to 0.5 mA and back follows, outside the specified range.
 .control
 save v(vout)
-tran 5n 85u
+tran 10n 85u
 meas tran up_max max v(vout) from=17u to=22u
 meas tran up_min min v(vout) from=17u to=22u
 meas tran down_max max v(vout) from=37u to=42u

@@ -26,9 +26,9 @@ XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Iload vout 0 {iload}
 
 * Small signal first, then 50 mV peak to peak. The fundamental at VIN and
-* VOUT is taken over the last five cycles, once the feed-forward filter
-* (1.5 us) and the loop have settled, and the peak-to-peak ratio beside it
-* counts the harmonics too.
+* VOUT is taken on a uniform 2 ns grid over the last five cycles, once the
+* feed-forward filter (1.5 us) and the loop have settled. The peak-to-peak
+* ratio beside it counts the harmonics too.
 .control
 save v(vin) v(vout)
 op
@@ -36,14 +36,14 @@ ac dec 20 100k 10meg
 let ac_db = db(v(vin)/v(vout))
 meas ac ac_1m_db find ac_db at=1meg
 set small = $&ac_1m_db
-tran 1n 20u 0 1n
-meas tran vin_pp pp v(vin) from=15u to=20u
-meas tran vout_pp pp v(vout) from=15u to=20u
+tran 2n 15u 0 2n
+meas tran vin_pp pp v(vin) from=10u to=15u
+meas tran vout_pp pp v(vout) from=10u to=15u
 let peak = 20*log10(vin_pp/vout_pp)
 set peak_db = $&peak
 linearize v(vin) v(vout)
-let first = 15000
-let last = 19999
+let first = 5000
+let last = 7499
 let t = time[first,last]
 let w = 2*pi*1e6
 let vi = v(vin)[first,last]
