@@ -145,7 +145,7 @@ def test_missing_table_fails(tmp_path):
 def test_fit_refuses_missing_admittances():
     y = {(row, column): np.ones(FREQ.size, complex) for row in PORTS for column in PORTS if column != "gate"}
     with pytest.raises(ModelError):
-        fit_model(FREQ, y, {}, {}, {}, {}, 27)
+        fit_model(FREQ, y, {}, {}, {}, {}, {}, 27)
 
 
 def test_fit_refuses_a_response_that_is_not_finite():

@@ -5,15 +5,17 @@
 `include "disciplines.vams"
 
 // Every branch is linear about the operating point of its fit, except the
-// pass array with its switch, whose law holds over load and into dropout,
-// and the floors of the OTA output and the pass gate. The fit writes every
+// pass array with its switch and the minimum load that its current gates,
+// whose laws hold over load and into dropout, the floors of the OTA output
+// and the pass gate, and the OTA output's ceiling. The fit writes every
 // parameter.
 
 module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     inout VIN, VSS, VOUT, VSENSE, VREF;
     electrical VIN, VSS, VOUT, VSENSE, VREF;
-    electrical fb, well, fold, mirror, amp, mid, gate, miller, bias_low, bias_high, sink_gate;
-    electrical track1, track2, track3, track4, feed1, feed2, source;
+    electrical fb, well, fold, mirror, amp, mid, gate, miller, bias_low, bias_high, inject, sink_gate;
+    electrical track1, track2, track3, track4, feed1, feed2, feed3, feed4, source;
+    electrical replica1, replica2, replica3, load_input;
 
     //--------------------------------------------------------------------------
     // parameters
@@ -82,6 +84,10 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     parameter real gm_bias_high = 0;                     // S, the same, fast part
     parameter real f_bias_high  = 10e6   from (0:inf);   // Hz
 
+    // ripple injection: source fingers whose gate is held still above a corner
+    parameter real gm_inject    = 0      from [0:inf);   // S, VIN to GATE above the corner
+    parameter real f_inject     = 110e3  from (0:inf);   // Hz, low pass of the fingers' gate
+
     // pass array: forward less reverse inversion charge, squared
     parameter real i_spec       = 1e-4   from (0:inf);   // A, specific current of the law
     parameter real v_th         = 0.3;                   // V, threshold
@@ -104,20 +110,50 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     parameter real gate_floor   = -1;                    // V, pass gate floor at vin_op
     parameter real gate_floor_line = 0;                  // V/V
 
-    // VIN-only current out of VOUT beside the law and its switch, mostly
-    // the leakage-tracking sink, whose mirror lags VIN; a second-order
-    // rational function of s / (2 pi 1 MHz)
+    // ceiling of the OTA output, where its top devices leave saturation
+    parameter real amp_ceiling  = 1;                     // V, OTA output less VIN
+    parameter real ceiling_g    = 0      from [0:inf);   // S, conductance to VIN above the ceiling
+    parameter real ceiling_v    = 0.05   from (0:inf);   // V, knee width
+
+    // VIN-only current out of VOUT beside the law, its switch and the
+    // minimum load: a fourth-order rational function of s / (2 pi 1 MHz),
+    // numerator feed_b0..b3 (S) over denominator feed_a0..a3 (1) and a
+    // leading s^4
     parameter real g_feed       = 0;                     // S
     parameter real c_feed       = 0;                     // F
     parameter real feed_a0      = 1;
-    parameter real feed_a1      = 2;
-    parameter real feed_b0      = 0;                     // S
-    parameter real feed_b1      = 0;                     // S
+    parameter real feed_a1      = 4;
+    parameter real feed_a2      = 6;
+    parameter real feed_a3      = 4;
+    parameter real feed_b0      = 0;
+    parameter real feed_b1      = 0;
+    parameter real feed_b2      = 0;
+    parameter real feed_b3      = 0;
 
-    // leakage-tracking sink on VOUT
-    parameter real i_sink       = 0;                     // A
+    // minimum load: a mirror from VOUT whose input is the leakage and floor
+    // less a share of the replica current
+    parameter real load_base    = 0      from [0:inf);   // A, mirror input with no pass current, at vin_op
+    parameter real load_line    = 0;                     // S, its change with VIN
+    parameter real c_load       = 0;                     // F, VIN to the mirror input
+    parameter real load_gate    = 0      from [0:inf);   // share of the pass current taken from the input
+    parameter real load_ratio   = 20     from (0:inf);   // mirror ratio to VOUT
+    parameter real load_knee    = 1e-9   from (0:inf);   // A, input current over which the mirror turns off
+    parameter real f_load       = 10e6   from (0:inf);   // Hz, pole of the mirror input
     parameter real c_sink       = 0;                     // F, mirror Cgd times its ratio, VOUT to VSS
     parameter real f_sink       = 1e6    from (0:inf);   // Hz, where its mirror gate lets it go
+
+    // the replica current as the load's gate sees it, a third-order rational
+    // function of s / (2 pi 1 MHz) of the array current: numerator
+    // replica_b0..b2 over denominator replica_a0..a2 and a leading s^3, with
+    // a direct and a slope term, 1 at DC
+    parameter real replica_a0   = 1;
+    parameter real replica_a1   = 3;
+    parameter real replica_a2   = 3;
+    parameter real replica_b0   = 1;
+    parameter real replica_b1   = 0;
+    parameter real replica_b2   = 0;
+    parameter real replica_direct = 0;
+    parameter real replica_slope  = 0;
 
     // other loads on VOUT and the input
     parameter real i_aux        = 0;                     // A, replica holder and current limit
@@ -134,7 +170,7 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
     localparam real v_hold = 2e-3;
     localparam real switch_knee = 0.05;
 
-    real r_on_switch, distance;
+    real r_on_switch, distance, i_array, i_replica;
 
     //--------------------------------------------------------------------------
     // functions
@@ -240,6 +276,10 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
         I(amp, VSS) <+ g_limit * (V(gate, VIN) - (gate_op - vin_op))
                      + g_limit_drain * (V(VOUT, VIN) - (vout_op - vin_op));
 
+        // OTA output ceiling, referred to VIN
+        distance = V(amp, VIN) - amp_ceiling;
+        I(amp, VIN) <+ floor_current(distance, ceiling_g, ceiling_v, amp_op - vin_op - amp_ceiling, 0, v_hold);
+
         // OTA output floor, referred to VSS
         distance = amp_floor + amp_floor_line * (V(VIN, VSS) - vin_op) - V(amp, VSS);
         I(amp, VSS) <+ -floor_current(distance, knee_g, knee_v, amp_floor - amp_op, g_hold, v_hold);
@@ -271,6 +311,12 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
                            + g_unit / (`M_TWO_PI * f_bias_high) * ddt(V(bias_high, VSS) - V(VIN, VSS));
         I(VIN, gate) <+ gm_bias_low * V(bias_low, VSS) + gm_bias_high * V(bias_high, VSS);
 
+        // Injection fingers: their gate follows VIN below f_inject and is held
+        // above it, so they push gm_inject times the fast ripple into GATE.
+        I(inject, VSS) <+ g_unit * V(inject, VIN)
+                        + g_unit / (`M_TWO_PI * f_inject) * ddt(V(inject, VSS));
+        I(VIN, gate)   <+ gm_inject * V(VIN, inject);
+
         // pass gate floor
         distance = gate_floor + gate_floor_line * (V(VIN, VSS) - vin_op) - V(gate, VSS);
         I(gate, VSS) <+ -floor_current(distance, 0, knee_v, gate_floor - gate_op, g_hold, v_hold);
@@ -285,21 +331,49 @@ module ldo_model(VIN, VSS, VOUT, VSENSE, VREF);
 
         // The array follows one law from weak inversion into triode, so gm,
         // ro and the dropout all come from it.
-        I(source, VOUT) <+ channel(V(source, gate), V(source, VOUT), i_spec, v_th, slope, dibl,
-                                   clm, v_clm, theta, soft, $vt);
+        i_array = channel(V(source, gate), V(source, VOUT), i_spec, v_th, slope, dibl,
+                          clm, v_clm, theta, soft, $vt);
+        I(source, VOUT) <+ i_array;
 
         // drain capacitance
         I(VOUT, VSS) <+ c_drain * ddt(V(VOUT, VSS));
 
-        // sink, driven by VIN alone
+        // VIN-only current beside the law, its switch and the minimum load
         I(feed1, VSS) <+ g_unit * (ddt(V(feed1, VSS)) / w_scale - V(feed2, VSS));
-        I(feed2, VSS) <+ g_unit * (ddt(V(feed2, VSS)) / w_scale + feed_a0 * V(feed1, VSS)
-                                   + feed_a1 * V(feed2, VSS) - (V(VIN, VSS) - vin_op));
-        I(VOUT, VSS) <+ i_sink + g_feed * (V(VIN, VSS) - vin_op) + c_feed * ddt(V(VIN, VSS))
-                      + feed_b0 * V(feed1, VSS) + feed_b1 * V(feed2, VSS);
+        I(feed2, VSS) <+ g_unit * (ddt(V(feed2, VSS)) / w_scale - V(feed3, VSS));
+        I(feed3, VSS) <+ g_unit * (ddt(V(feed3, VSS)) / w_scale - V(feed4, VSS));
+        I(feed4, VSS) <+ g_unit * (ddt(V(feed4, VSS)) / w_scale + feed_a0 * V(feed1, VSS)
+                                   + feed_a1 * V(feed2, VSS) + feed_a2 * V(feed3, VSS)
+                                   + feed_a3 * V(feed4, VSS) - (V(VIN, VSS) - vin_op));
+        I(VOUT, VSS) <+ g_feed * (V(VIN, VSS) - vin_op) + c_feed * ddt(V(VIN, VSS))
+                      + feed_b0 * V(feed1, VSS) + feed_b1 * V(feed2, VSS)
+                      + feed_b2 * V(feed3, VSS) + feed_b3 * V(feed4, VSS);
 
-        // The sink's Cgd reaches its mirror gate, multiplied by the mirror
-        // until the same pole.
+        //----------------------------------------------------------------------
+        // minimum load
+        //----------------------------------------------------------------------
+        // replica current as the load's gate sees it
+        I(replica1, VSS) <+ g_unit * (ddt(V(replica1, VSS)) / w_scale - V(replica2, VSS));
+        I(replica2, VSS) <+ g_unit * (ddt(V(replica2, VSS)) / w_scale - V(replica3, VSS));
+        I(replica3, VSS) <+ g_unit * (ddt(V(replica3, VSS)) / w_scale + replica_a0 * V(replica1, VSS)
+                                      + replica_a1 * V(replica2, VSS) + replica_a2 * V(replica3, VSS)
+                                      - i_array / g_unit);
+        i_replica = g_unit * (replica_b0 * V(replica1, VSS) + replica_b1 * V(replica2, VSS)
+                              + replica_b2 * V(replica3, VSS))
+                    + replica_direct * i_array + replica_slope * ddt(i_array) / w_scale;
+
+        // mirror input in volts (1 V per mA), behind its gate's pole
+        I(load_input, VSS) <+ g_unit * V(load_input, VSS)
+                            - (load_base + load_line * (V(VIN, VSS) - vin_op) + c_load * ddt(V(VIN, VSS))
+                               - load_gate * i_replica)
+                            + g_unit / (`M_TWO_PI * f_load) * ddt(V(load_input, VSS));
+
+        // The mirror copies its input and turns off softly once the gated
+        // share takes all of it.
+        I(VOUT, VSS) <+ load_ratio * load_knee * softplus(g_unit * V(load_input, VSS) / load_knee);
+
+        // The mirror's Cgd reaches its gate, multiplied by the mirror until
+        // a pole of its own.
         I(sink_gate, VSS) <+ g_unit * V(sink_gate, VSS)
                            + g_unit / (`M_TWO_PI * f_sink) * ddt(V(sink_gate, VSS) - V(VOUT, VSS));
         I(VOUT, VSS)      <+ `M_TWO_PI * f_sink * c_sink * V(sink_gate, VSS);

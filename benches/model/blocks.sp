@@ -37,6 +37,16 @@ op
 @SECOND_POINT@
 @SECOND_COLUMNS@
 
+* minimum load with no load current, where it is on at every corner
+alter @LOAD@ dc=0
+op
+@IDLE_POINT@
+@IDLE_COLUMNS@
+
+* minimum load along the load
+dc @LOAD@ @MINIMUM@
+wrdata minimum.dat @SWEEP_VECTORS@
+
 * rail lowered at the load, the reference held and then out of reach
 alter @LOAD@ dc=@ILOAD@
 dc @RAIL@ @LINE@

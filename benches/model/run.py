@@ -13,9 +13,9 @@ sys.path.insert(0, str(ROOT / "python"))
 import numpy as np  # noqa: E402
 
 from ldomeas.loop import LoopError, gain_db_at, margins, tian_loop_gain  # noqa: E402
-from ldomeas.model import (PORTS, SECOND_PORTS, ModelError, bench_frame, core_cells, error_db,  # noqa: E402
-                           fit_model, follow_rail, model_card, psrr_db, quantity, read_table, read_values,
-                           split_core, subckt, worst_deviation)
+from ldomeas.model import (IDLE_PORTS, LOAD_PORTS, PORTS, SECOND_PORTS, ModelError, bench_frame,  # noqa: E402
+                           core_cells, error_db, fit_model, follow_rail, model_card, psrr_db, quantity, read_table,
+                           read_values, split_core, subckt, worst_deviation)
 from ldomeas.wrdata import WrdataError, read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -26,7 +26,7 @@ SOURCE = ROOT / "va" / "ldo_model.va"
 
 # block pins moved onto nets of their own, so each block is measured alone
 SPLITS = {("ldo_ota", "OUT"): "OUT_OTA", ("ldo_buffer", "GATE"): "GATE_BUF", ("ldo_pass", "VOUT"): "VOUT_PASS",
-          ("ldo_pass", "VSS"): "VSS_PASS"}
+          ("ldo_pass", "VSS"): "VSS_PASS", ("ldo_buffer", "IBF"): "IBF_BUF", ("ldo_pass", "IBB"): "IBB_PASS"}
 
 # Each port is forced from its own source. Joins pair a port with the node it
 # is tied to at DC: the bench's own node for a pin of the core, or the other
@@ -34,8 +34,13 @@ SPLITS = {("ldo_ota", "OUT"): "OUT_OTA", ("ldo_buffer", "GATE"): "GATE_BUF", ("l
 JOINS = {
     "vin": ("VIN", None), "vsense": ("VSENSE", None), "vout": ("VOUT", None),
     "vout_pass": ("VOUT_PASS", "vout"), "out_ota": ("OUT_OTA", "out"), "out": ("OUT", None),
-    "gate_buf": ("GATE_BUF", "gate"), "gate": ("GATE", None),
+    "gate_buf": ("GATE_BUF", "gate"), "gate": ("GATE", None), "ibf_buf": ("IBF_BUF", "ib_ff"),
 }
+
+# The minimum load's mirror gate (IBB) draws no current, so it is moved by a
+# source in series with its bias net in place of a forced port. In every
+# other column it then follows IB_BUF as it does in the core.
+SERIES = {"ibb_pass": ("IBB_PASS", "ib_buf")}
 
 SIMULATOR_FAILURE = re.compile(
     r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|is not available|"
@@ -50,6 +55,12 @@ LINE = {"top": 1.6, "bottom": 1.1, "step": 0.025}
 FLOOR = {"bottom": 1.1, "step": 0.1}
 
 SECOND_POINT = ("vin", "gate", "vout", "i_pass", "i_sink")
+
+# The minimum load with no load current, where it is on at every corner, and
+# the load swept past where it turns off at the cold corners. The hot
+# corners' turn-off lies in the pass law's load sweep.
+IDLE_POINT = ("vin", "vout", "i_pass", "i_sink")
+MINIMUM_SWEEP = "0 60u 5u"
 
 # input pin voltages of the dropout comparison, and the agreement band
 DROPOUT_VIN = (1.30, 1.25)
@@ -171,7 +182,10 @@ def blocks_deck(paths, defined, iload, vdd):
         ports.append(f"Cp_{port:<10} p_{port:<10} s_{port:<10} 1")
         ports.append(f"Vp_{port:<10} s_{port:<10} 0 dc 0 ac 0")
 
-    # The pass block's own ground carries its leakage-tracking sink.
+    for port, (_, partner) in SERIES.items():
+        ports.append(f"Vp_{port:<10} p_{port:<10} p_{partner:<10} dc 0 ac 0")
+
+    # The pass block's own ground carries its minimum load.
     ports.append(f"Vm_vss_pass  p_vss_pass   {pins['VSS']:<12} dc 0")
 
     fb = f"v({name.lower()}.fb)"
@@ -182,11 +196,13 @@ def blocks_deck(paths, defined, iload, vdd):
     operating.append("print " + " ".join(f"op_{key}" for key in probes))
     second = [f"let second_{key} = {probes[key]}" for key in SECOND_POINT]
     second.append("print " + " ".join(f"second_{key}" for key in SECOND_POINT))
+    idle = [f"let idle_{key} = {probes[key]}" for key in IDLE_POINT]
+    idle.append("print " + " ".join(f"idle_{key}" for key in IDLE_POINT))
 
     def columns(ports, prefix):
         lines = []
         for port in ports:
-            lines += [f"alter vp_{other} acmag={int(other == port)}" for other in JOINS]
+            lines += [f"alter vp_{other} acmag={int(other == port)}" for other in (*JOINS, *SERIES)]
             lines += ["ac dec 10 1k 100meg",
                       f"wrdata {prefix}_{port}.dat " + " ".join(f"i(vp_{other})" for other in JOINS)
                       + f" i(vm_vss_pass) {fb}"]
@@ -195,7 +211,7 @@ def blocks_deck(paths, defined, iload, vdd):
     deck = fill("blocks.sp", {
         "HEADER": paths["header"], "NETLIST": paths["netlist"], "CORE": str(paths["folder"] / "core_probe.spice"),
         "FRAME": "\n".join(lines), "PORTS": "\n".join(ports), "OPERATING_POINT": "\n".join(operating),
-        "RAIL": "vrail", "COLUMNS": "\n".join(columns(JOINS, "col")), "LOAD": "iload", "SWEEP": LOAD_SWEEP,
+        "RAIL": "vrail", "COLUMNS": "\n".join(columns((*JOINS, *SERIES), "col")), "LOAD": "iload", "SWEEP": LOAD_SWEEP,
         "SWEEP_VECTORS": "v(p_vin) v(p_gate) v(p_vout) i(lj_vout_pass) i(vm_vss_pass)", "ILOAD": iload,
         "SECOND_LOAD": second_load(iload), "SECOND_POINT": "\n".join(second),
         "SECOND_COLUMNS": "\n".join(columns(SECOND_PORTS, "second")),
@@ -203,6 +219,8 @@ def blocks_deck(paths, defined, iload, vdd):
         "FLOOR": sweep_range(vdd, FLOOR["bottom"], FLOOR["step"]),
         "LINE_VECTORS": f"v(p_vin) v(p_gate) v(p_vout) v(p_out) {fb} v({pins['VREF']}) i(lj_vout_pass) i(vm_vss_pass)",
         "REFERENCE": "vref", "DROPOUT_VREF": f"{vdd / 2 + 0.1:.4g}",
+        "IDLE_POINT": "\n".join(idle), "IDLE_COLUMNS": "\n".join(columns(IDLE_PORTS, "idle")),
+        "MINIMUM": MINIMUM_SWEEP,
     })
     return deck, list(probes)
 
@@ -248,28 +266,33 @@ def loop_deck(paths, defined, model):
 
 
 def read_blocks(folder, log, probes):
-    values = read_values(log, [f"op_{key}" for key in probes] + [f"second_{key}" for key in SECOND_POINT])
+    names = ([f"op_{key}" for key in probes] + [f"second_{key}" for key in SECOND_POINT]
+             + [f"idle_{key}" for key in IDLE_POINT])
+    values = read_values(log, names)
     op = {key: values[f"op_{key}"] for key in probes}
     second = {"op": {key: values[f"second_{key}"] for key in SECOND_POINT}, "y": {}}
+    idle = {"op": {key: values[f"idle_{key}"] for key in IDLE_POINT}, "y": {}}
 
     y, fb, freq = {}, {}, None
-    for prefix, ports in (("col", PORTS), ("second", SECOND_PORTS)):
+    for prefix, ports, target in (("col", (*PORTS, *LOAD_PORTS), y), ("second", SECOND_PORTS, second["y"]),
+                                  ("idle", IDLE_PORTS, idle["y"])):
         for column in ports:
             scale, vectors = read_wrdata(folder / f"{prefix}_{column}.dat")
             if freq is not None and (scale.shape != freq.shape or not np.allclose(scale, freq)):
                 raise ModelError(f"{prefix}_{column}.dat has other frequencies")
             freq = scale
-            target = y if prefix == "col" else second["y"]
             for row in PORTS:
                 target[row, column] = -vectors[f"i(vp_{row})"]
             target["sink", column] = vectors["i(vm_vss_pass)"]
             if prefix == "col":
                 fb[column] = next(value for name, value in vectors.items() if name.endswith(".fb)"))
 
+    # pass block currents out of its output and its ground pin
     sweeps = {}
-    _, table = read_table(folder / "sweep.dat")
-    sweeps["load"] = {"vin": table["v(p_vin)"], "gate": table["v(p_gate)"], "vout": table["v(p_vout)"],
-                      "current": table["i(lj_vout_pass)"] + table["i(vm_vss_pass)"]}
+    for name, path in (("load", "sweep.dat"), ("minimum", "minimum.dat")):
+        _, table = read_table(folder / path)
+        sweeps[name] = {"vin": table["v(p_vin)"], "gate": table["v(p_gate)"], "vout": table["v(p_vout)"],
+                        "pass": table["i(lj_vout_pass)"], "sink": table["i(vm_vss_pass)"]}
     for name in ("line", "floor"):
         _, table = read_table(folder / f"{name}.dat")
         fb_name = next(key for key in table if key.endswith(".fb)"))
@@ -277,8 +300,8 @@ def read_blocks(folder, log, probes):
                         ("v(p_vin)", "v(p_gate)", "v(p_vout)", "v(p_out)", fb_name))
         sweeps[name] = {"vin": table["v(p_vin)"], "gate": table["v(p_gate)"], "vout": table["v(p_vout)"],
                         "amp": table["v(p_out)"], "fb": table[fb_name], "ref": table[ref_name],
-                        "current": table["i(lj_vout_pass)"] + table["i(vm_vss_pass)"]}
-    return freq, y, fb, op, second, sweeps
+                        "pass": table["i(lj_vout_pass)"], "sink": table["i(vm_vss_pass)"]}
+    return freq, y, fb, op, second, idle, sweeps
 
 
 def read_psrr(folder, name, log, vin, vout):

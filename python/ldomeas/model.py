@@ -708,6 +708,9 @@ HOLD_KNEE = 2e-3
 HELD_SHARE = 0.5
 LINEAR_INPUT = 0.1
 
+# OTA output points this far above its floor are taken as clear of it.
+CEILING_CLEARANCE = 0.2
+
 
 def held_up(sweep, vout_op):
     """The points of a rail sweep at which the output still stands."""
@@ -725,11 +728,53 @@ def amplifier_drive(parameters, sweep):
                                      for name in ("vin", "amp", "gate", "vout", "fb", "ref"))
     error = fb - ref - p["offset"]
     change = vin - p["vin_op"]
-    return (-p["gm_ota"] * error
-            + ((amp - vin) - (p["amp_op"] - p["vin_op"])) * (1 / p["ro_ota"] + p["g_amp"])
-            + (p["g_track"] + p["track_b0"] / p["track_a0"]) * change
-            + p["g_limit"] * ((gate - vin) - (p["gate_op"] - p["vin_op"]))
-            + p["g_limit_drain"] * ((vout - vin) - (p["vout_op"] - p["vin_op"])))
+    drive = (-p["gm_ota"] * error
+             + ((amp - vin) - (p["amp_op"] - p["vin_op"])) * (1 / p["ro_ota"] + p["g_amp"])
+             + (p["g_track"] + p["track_b0"] / p["track_a0"]) * change
+             + p["g_limit"] * ((gate - vin) - (p["gate_op"] - p["vin_op"]))
+             + p["g_limit_drain"] * ((vout - vin) - (p["vout_op"] - p["vin_op"])))
+    if p.get("ceiling_g", 0.0) > 0:
+        drive = drive + ceiling_current((amp - vin) - p["amp_ceiling"], p["ceiling_g"], p["ceiling_v"],
+                                        (p["amp_op"] - p["vin_op"]) - p["amp_ceiling"])
+    return drive
+
+
+def ceiling_current(level, conductance, knee, level_op):
+    """Current out of the OTA output into VIN as the output nears its
+    ceiling, level being the output less VIN less the ceiling: a soft knee
+    less its tangent at the operating point."""
+    level = np.asarray(level, dtype=float)
+
+    def total(w):
+        return conductance * knee * _softplus(np.asarray(w, dtype=float) / knee)
+
+    return total(level) - total(level_op) - conductance * _logistic(level_op / knee) * (level - level_op)
+
+
+def fit_ceiling(level, drive, level_op, conductance_op):
+    """(ceiling, conductance, knee) of the soft ceiling that carries what
+    the small-signal branches leave over at the points of a DC sweep where
+    the OTA output is off its floor, level being the output less VIN.
+
+    The ceiling lies at or below the operating point, whose conductance
+    then holds part of it, and its tangent there stays below the output's
+    own conductance; with nothing to carry, its conductance is zero.
+    """
+    level, drive = np.asarray(level, dtype=float), np.asarray(drive, dtype=float)
+    if level.size < 3 or level.shape != drive.shape or not np.all(np.isfinite(np.concatenate([level, drive]))):
+        return level_op + 0.1, 0.0, 0.05
+
+    def solve(ceiling, knee):
+        unit = ceiling_current(level - ceiling, 1.0, knee, level_op - ceiling)
+        scale = float(unit @ unit)
+        limit = 0.999 * conductance_op / float(_logistic((level_op - ceiling) / knee))
+        conductance = min(max(-float(unit @ drive) / scale, 0.0), limit) if scale > 0 else 0.0
+        return conductance, float(np.sum((conductance * unit + drive) ** 2))
+
+    best = min(((ceiling, knee) for ceiling in np.linspace(level_op - 0.3, level_op, 31)
+                for knee in np.geomspace(5e-3, 0.2, 16)), key=lambda x: solve(*x)[1])
+    conductance, _ = solve(*best)
+    return float(best[0]), conductance, float(best[1])
 
 
 def fit_floor(vin, level, vin_op):
@@ -786,10 +831,214 @@ def fit_knee(distance, drive, distance_op):
 
 
 #------------------------------------------------------------------------------
+# ripple injection
+#------------------------------------------------------------------------------
+def eliminate(y, fb, port, rows, columns):
+    """Admittances and FB responses with a forced port left free again, its
+    node loaded by nothing but the pins measured on it."""
+    diagonal = np.asarray(y[port, port], dtype=complex)
+    if np.any(diagonal == 0) or not np.all(np.isfinite(diagonal)):
+        raise ModelError(f"the {port} port has no admittance of its own")
+    freed = {(row, column): y[row, column] - y[row, port] * y[port, column] / diagonal
+             for row in rows for column in columns}
+    return freed, {column: fb[column] - fb[port] * y[port, column] / diagonal for column in columns}
+
+
+def fit_lag(freq, h, band):
+    """(gain, pole in Hz, rms relative misfit) of h = gain / (1 + j f / pole)."""
+    freq, h = _band(freq, h, band)
+
+    def solve(pole):
+        shape = 1 / (1 + 1j * freq / pole)
+        gain = _linear(shape[:, None], h)[0]
+        return gain, _relative_error(gain * shape, h)
+
+    pole = _scan(lambda x: solve(x)[1], freq[0] / 10, freq[-1] * 100)
+    gain, misfit = solve(pole)
+    return float(gain), float(pole), misfit
+
+
+def fit_injection(freq, y, band):
+    """(gm, corner, misfit) of the injection fingers: the current that GATE
+    takes per volt on their diode's node IBF, times IBF's own following of
+    VIN with that node free."""
+    if missing := [key for key in (("gate_buf", "ibf_buf"), ("gate", "ibf_buf"), ("ibf_buf", "vin"),
+                                   ("ibf_buf", "ibf_buf")) if key not in y]:
+        raise ModelError(f"injection admittances missing: {missing}")
+    follow = -y["ibf_buf", "vin"] / y["ibf_buf", "ibf_buf"]
+    gm, corner, misfit = fit_lag(freq, (y["gate_buf", "ibf_buf"] + y["gate", "ibf_buf"]) * follow, band)
+    if gm <= 0:
+        raise ModelError("the injection fingers do not push current into GATE as VIN rises")
+    return gm, corner, misfit
+
+
+#------------------------------------------------------------------------------
+# minimum load
+#------------------------------------------------------------------------------
+REPLICA_ORDER = 3
+
+# The load's dynamics are read at the fit's own load where it gives back at
+# least this share of what it does with no load current.
+LOAD_ON = 0.01
+
+
+def load_drive(vin, current, law):
+    """Input current of the minimum load's mirror: leakage and floor, less
+    the gated share of the pass current."""
+    vin, current = np.asarray(vin, dtype=float), np.asarray(current, dtype=float)
+    return law["load_base"] + law["load_line"] * (vin - law["vin_op"]) - law["load_gate"] * current
+
+
+def minimum_load(drive, law):
+    """Current that the mirror draws from VOUT for an input current."""
+    return law["load_ratio"] * law["load_knee"] * _softplus(np.asarray(drive, dtype=float) / law["load_knee"])
+
+
+def load_at_output(output, vin, law):
+    """The minimum load at a pass block output current (array current less
+    the load), which the array current itself gates."""
+    output, vin = np.broadcast_arrays(np.asarray(output, dtype=float), np.asarray(vin, dtype=float))
+    low, high = np.zeros_like(output), minimum_load(load_drive(vin, output, law), law)
+    for _ in range(100):
+        middle = (low + high) / 2
+        above = middle > minimum_load(load_drive(vin, output + middle, law), law)
+        low, high = np.where(above, low, middle), np.where(above, middle, high)
+    return (low + high) / 2
+
+
+def gated_gain(y):
+    """Low-frequency share of the array's change that the minimum load gives
+    back: the ground pin's change over the array's own, GATE moved."""
+    return float(np.real(y["sink", "gate"][0] / (y["vout_pass", "gate"][0] - y["sink", "gate"][0])))
+
+
+def load_share(y, column):
+    """The minimum load's part of a column, X = mirror (B - gated A), out
+    of the output pin's X - A and the ground pin's X + B, with the mirror
+    and the gated share measured at the same point."""
+    mirror = y["vout_pass", "ibb_pass"] / (y["sink", "ibb_pass"] - y["vout_pass", "ibb_pass"])
+    gated = y["sink", "gate"] / (y["vout_pass", "gate"] - y["sink", "gate"])
+    return (mirror * y["sink", column] + gated * y["vout_pass", column]) / (1 + mirror + gated)
+
+
+def replica_response(freq, law):
+    """The replica current as the load's gate sees it, per ampere of array current."""
+    return rational_response(freq, [law[f"replica_a{k}"] for k in range(REPLICA_ORDER)],
+                             [law[f"replica_b{k}"] for k in range(REPLICA_ORDER)],
+                             law["replica_direct"], law["replica_slope"], 1e6)
+
+
+def fit_load_dynamics(freq, y):
+    """(dynamics, {part: misfit}) of the minimum load from its columns where
+    it is on: its ratio and input pole, the replica's transfer, and the
+    input's own change with VIN (load_line, c_load).
+
+    Moving the floor's gate (IBB) changes the mirror input alone: the output
+    pin carries the mirror's copy and the ground pin the copy and the input.
+    Moving GATE changes the array current, whose gated share reaches the
+    input through the replica. With both known, VIN's column leaves the
+    input's own change.
+    """
+    if missing := [key for key in ((row, column) for row in ("vout_pass", "sink")
+                                   for column in ("vin", "gate", "ibb_pass")) if key not in y]:
+        raise ModelError(f"minimum load admittances missing: {missing}")
+    freq = np.asarray(freq, dtype=float)
+    copy, both = y["vout_pass", "ibb_pass"], y["sink", "ibb_pass"]
+    mirror = copy / (both - copy)
+    ratio, f_load, input_misfit = fit_lag(freq, mirror, (freq[0], 1e7))
+    gain = gated_gain(y)
+    if ratio <= 0 or gain <= 0:
+        raise ModelError("the minimum load does not follow its input or the array current")
+
+    # The replica's transfer, scaled to 1 at DC, from all that the output
+    # pin gives back beside the array's low-frequency gm. Near the mirror's
+    # turn-off its input node also moves the leakage, which lags with it.
+    gm, _ = fit_conductance(freq, y["vout_pass", "gate"] - y["sink", "gate"], LOW)
+    input_lag = 1 / (1 + 1j * freq / f_load)
+    denominator, numerator, direct, slope, replica_misfit = fit_rational(
+        freq, (y["vout_pass", "gate"] / gm - 1) / (gain * input_lag), (freq[0], 1e8), REPLICA_ORDER)
+    scale = float(np.real(rational_response(freq[:1], denominator, numerator, direct, slope, 1e6))[0])
+    dynamics = {"load_ratio": ratio, "f_load": f_load, "gain": gain,
+                **{f"replica_a{k}": float(value) for k, value in enumerate(denominator)},
+                **{f"replica_b{k}": float(value) / scale for k, value in enumerate(numerator)},
+                "replica_direct": direct / scale, "replica_slope": slope / scale}
+
+    line, c_load = fit_conductance(freq, y["sink", "vin"] - load_share(y, "vin"), LOOP)
+    dynamics.update(load_line=line, c_load=c_load)
+    return dynamics, {"input": input_misfit, "replica": replica_misfit}
+
+
+def fit_load_law(sweeps, ratio, line, vin_op, gains=()):
+    """(load_base, load_gate, load_knee, off-state input, rms misfit) of the
+    minimum load along the regulated load sweeps, held to the gated gains
+    measured at some points, given as (output current, VIN, gain, weight).
+
+    The ground pin carries the load and the mirror input. That input grows
+    from load_base to the off-state value as the mirror turns off, because
+    its node then falls and the off fingers see more drain voltage.
+    """
+    parts = [sweeps[name] for name in ("minimum", "load")]
+    output, ground, vin = (np.concatenate([np.asarray(part[key], dtype=float) for part in parts])
+                           for key in ("pass", "sink", "vin"))
+    if output.size < 4 or not np.all(np.isfinite(np.concatenate([output, ground, vin]))) or np.any(ground <= 0):
+        raise ModelError("the load sweeps need four or more finite points with a positive ground current")
+    scale = np.maximum(ground, 0.02 * ground.max())
+    held = [np.asarray(column, dtype=float) for column in zip(*gains)] if gains else [np.zeros(0)] * 4
+    gain_scale = max(float(np.max(held[2])), 1e-3) if gains else 1.0
+
+    def law_of(x):
+        base, _, gate, knee = np.exp(x)
+        return {"load_base": base, "load_line": line, "load_gate": gate, "load_ratio": ratio,
+                "load_knee": knee * base, "vin_op": vin_op}
+
+    def residuals(x):
+        law = law_of(x)
+        load = load_at_output(output, vin, law)
+        drive = load_drive(vin, output + load, law)
+        off = np.exp(x[1]) + line * (vin - vin_op)
+        on = law["load_base"] + line * (vin - vin_op)
+        predicted = load + off + (on - off) * _logistic(drive / law["load_knee"])
+        at = load_drive(held[1], held[0] + load_at_output(held[0], held[1], law), law)
+        gain = ratio * law["load_gate"] * _logistic(at / law["load_knee"])
+        return np.concatenate([(predicted - ground) / scale, held[3] * (gain - held[2]) / gain_scale])
+
+    # a coarse grid, then everything together. The knee is taken relative
+    # to the base and kept above a thousandth of it, where the sweeps no
+    # longer resolve it.
+    off = float(ground[np.argmax(output)])
+    grid = [np.log([base * off, off, gate, knee]) for base in (0.3, 0.6, 1.0, 2.0)
+            for gate in (1 / 128, 1 / 64, 1 / 32) for knee in (1e-3, 1e-2, 0.1)]
+    start = min(grid, key=lambda x: float(np.sum(residuals(x) ** 2)))
+    lower = np.log([1e-3 * off, 0.1 * off, 1e-4, 1e-3])
+    upper = np.log([1e3 * off, 10 * off, 1.0, 10.0])
+    x, misfit = _least_squares(residuals, start, lower, upper)
+    law = law_of(x)
+    return (law["load_base"], law["load_gate"], law["load_knee"], float(np.exp(x[1])),
+            float(np.sqrt(np.mean(misfit[:output.size] ** 2))))
+
+
+def load_from_ground(ground, vin, law, off):
+    """The minimum load out of a ground pin current in a rail sweep, where
+    the replica no longer follows the array near dropout: what the pin
+    carries above the off-state input, blended to the on-state input as the
+    load rises."""
+    ground, vin = np.asarray(ground, dtype=float), np.asarray(vin, dtype=float)
+    on = law["load_base"] + law["load_line"] * (vin - law["vin_op"])
+    off = off + law["load_line"] * (vin - law["vin_op"])
+    above = np.maximum(ground - off, 0.0)
+    step = np.maximum(off - on, 0.0)
+    blend = np.where(step > 0, step * -np.expm1(-above / np.where(step > 0, step, 1.0)), 0.0)
+    return np.where(step > 0, above + blend, np.maximum(ground - on, 0.0))
+
+
+#------------------------------------------------------------------------------
 # the model's parameters from the blocks
 #------------------------------------------------------------------------------
-PORTS = ("vin", "vsense", "vout", "vout_pass", "out_ota", "out", "gate_buf", "gate")
-SECOND_PORTS = ("vin", "vout", "vout_pass", "gate")
+PORTS = ("vin", "vsense", "vout", "vout_pass", "out_ota", "out", "gate_buf", "gate", "ibf_buf")
+SECOND_PORTS = ("vin", "vout", "vout_pass", "gate", "ibb_pass")
+IDLE_PORTS = ("vin", "gate", "ibb_pass")
+LOAD_PORTS = ("ibb_pass",)
+FEED_ORDER = 4
 
 # fit bands, Hz
 LOW = (1e3, 1e5)
@@ -797,29 +1046,37 @@ LOOP = (1e3, 3e6)
 WIDE = (1e3, 3e7)
 
 
-def fit_model(freq, y, fb, op, second, sweeps, temp):
+def fit_model(freq, y, fb, op, second, idle, sweeps, temp):
     """(parameters of ldo_model, figures) from the blocks' admittances.
 
     y[(row, column)] is the current into the row's port per volt on the
     column's port, the other ports held; y[("sink", column)] is the current
     out of the pass block's ground pin. fb[column] is FB per volt on the
-    column. op holds the operating point. second holds the pass block's
-    admittances (y) and operating point (op) at a second load. sweeps holds
-    the load sweep ("load") and the rail swept down with the reference held
-    ("line") and out of reach ("floor").
+    column. op holds the operating point. second and idle hold the
+    admittances (y) and operating point (op) at a second load and with no
+    load current. sweeps holds the pass block's output and ground currents
+    ("pass", "sink") along the load ("load", "minimum") and with the rail
+    swept down, the reference held ("line") and out of reach ("floor").
     """
     if missing := [(row, column) for row in (*PORTS, "sink") for column in PORTS if (row, column) not in y]:
         raise ModelError(f"admittances missing: {missing[:3]}")
     other = second.get("y", {})
-    if missing := [("vout_pass", column) for column in SECOND_PORTS if ("vout_pass", column) not in other]:
+    if missing := [(row, column) for row in ("vout_pass", "sink") for column in SECOND_PORTS
+                   if (row, column) not in other]:
         raise ModelError(f"second-load admittances missing: {missing[:3]}")
-    if missing := [name for name in ("load", "line", "floor") if name not in sweeps]:
+    if missing := [name for name in ("load", "minimum", "line", "floor") if name not in sweeps]:
         raise ModelError(f"sweeps missing: {', '.join(missing)}")
     if missing := [column for column in PORTS if column not in fb]:
         raise ModelError(f"FB responses missing: {missing[:3]}")
 
+    # ripple injection, and then its diode's node freed for everything else
+    gm_inject, f_inject, inject_error = fit_injection(freq, y, LOOP)
+    ports = tuple(port for port in PORTS if port != "ibf_buf")
+    raw = y
+    y, fb = eliminate(y, fb, "ibf_buf", (*ports, "sink"), ports)
+
     def row_sum(row):
-        return sum(y[row, column] for column in PORTS)
+        return sum(y[row, column] for column in ports)
 
     def gate_row(column):
         return y["gate_buf", column] + y["gate", column]
@@ -877,8 +1134,10 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
         raise ModelError("the follower's transconductance is not positive")
 
     # The row's sum holds what is tied to VSS: the follower's drain, wiring
-    # and well, and the bias path, which VIN drives alone.
-    g_sum, c_sum, sections = fit_source(freq, -sum(gate_row(column) for column in PORTS), WIDE)
+    # and well, the injection fingers, and the bias path, which VIN drives
+    # alone.
+    tied = -sum(gate_row(column) for column in ports) - gm_inject * high_pass(freq, f_inject)
+    g_sum, c_sum, sections = fit_source(freq, tied, WIDE)
     g_follower, c_gate_gnd = -g_sum, -c_sum
 
     # The rest of the diagonal is tied to VIN: the source's conductance, the
@@ -889,31 +1148,76 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
     parameters.update(gm_follower=gm_follower, g_follower=g_follower, c_follower=c_follower, g_source=g_source,
                       c_gate_vin=c_gate_vin, c_miller=c_miller, f_miller=f_miller, c_gate_gnd=c_gate_gnd, c_gd=c_gd,
                       gm_bias_low=sections[0][0], f_bias_low=sections[0][1],
-                      gm_bias_high=sections[1][0], f_bias_high=sections[1][1])
+                      gm_bias_high=sections[1][0], f_bias_high=sections[1][1],
+                      gm_inject=gm_inject, f_inject=f_inject)
 
-    sweeps = {"load": sweeps["load"], "line": held_up(sweeps["line"], op["vout"]),
-              "floor": held_up(sweeps["floor"], op["vout"])}
+    # Minimum load: its dynamics where it is on, at the load or else with no
+    # load current, and its law along the load, held to the gated gains
+    # measured at the three points, hardest at the load itself.
+    gains = gated_gain(raw), gated_gain(second["y"]), gated_gain(idle["y"])
+    dynamics, load_errors = fit_load_dynamics(freq, raw if gains[0] >= LOAD_ON * gains[2] else idle["y"])
+    ratio, f_load, load_line = dynamics["load_ratio"], dynamics["f_load"], dynamics["load_line"]
+    held = [(point["i_pass"], point["vin"], max(gain, 0.0), weight)
+            for point, gain, weight in zip((op, second["op"], idle["op"]), gains, (30.0, 3.0, 3.0))]
+    load_base, load_gate, load_knee, off_base, load_error = fit_load_law(sweeps, ratio, load_line, op["vin"], held)
+    load = {"load_base": load_base, "load_line": load_line, "c_load": dynamics["c_load"], "load_gate": load_gate,
+            "load_ratio": ratio, "load_knee": load_knee, "f_load": f_load,
+            **{key: value for key, value in dynamics.items() if key.startswith("replica_")}, "vin_op": op["vin"]}
+    input_lag = 1 / (1 + 1j * freq / f_load)
+    gated_lag = input_lag * replica_response(freq, load)
 
-    # pass array at both loads. Beside its law, the leakage-tracking sink
-    # draws on VOUT with VIN alone, and its mirror returns its Cgd from VOUT
-    # multiplied up to its gate's pole.
-    i_array = op["i_pass"] + op["i_sink"]
-    gm_pass, _ = fit_conductance(freq, y["vout_pass", "gate"], LOW)
-    gds_pass, c_output, c_sink, f_sink = fit_miller(freq, y["vout_pass", "vout_pass"] + y["vout_pass", "vout"], WIDE)
-    feed = y["vout_pass", "vin"] + gm_pass + gds_pass
+    def array_current(point):
+        return point["pass"] + float(load_at_output(point["pass"], point["vin"], load))
+
+    def gain_at(current, vin):
+        drive = float(load_drive(vin, current, load))
+        return ratio * load_gate * float(_logistic(drive / load_knee))
+
+    # The array's current is the output's and the load's; in the rail sweeps
+    # the load is read off the ground pin.
+    along = sweeps["load"]
+    currents = {"load": {**along, "current": along["pass"] + load_at_output(along["pass"], along["vin"], load)}}
+    for name in ("line", "floor"):
+        sweep = held_up(sweeps[name], op["vout"])
+        currents[name] = {**sweep, "current": sweep["pass"] + load_from_ground(sweep["sink"], sweep["vin"], load,
+                                                                                 off_base)}
+    sweeps = currents
+
+    # The array's own admittances are the output pin's less the ground
+    # pin's, since the load that it gates leaves by both; for VIN, the
+    # load's input also moves, so the load's share is taken off alone.
+    def own(admittances, column):
+        return admittances["vout_pass", column] - admittances["sink", column]
+
+    i_array = array_current({"pass": op["i_pass"], "vin": op["vin"]})
+    gm_pass, _ = fit_conductance(freq, own(y, "gate"), LOW)
+    gds_pass, _ = fit_conductance(freq, own(y, "vout_pass") + own(y, "vout"), LOW)
+    gain_op = gain_at(i_array, op["vin"])
+
+    # Beside the array, the output's diagonal holds the load's gated share of
+    # gds and the load's own Cgd, which its mirror multiplies up to a pole.
+    diagonal = y["vout_pass", "vout_pass"] + y["vout_pass", "vout"] - gain_op * gated_lag * gds_pass
+    _, c_output, c_sink, f_sink = fit_miller(freq, diagonal, WIDE)
+    feed = y["vout_pass", "vin"] - load_share(raw, "vin") + gm_pass + gds_pass
     other = second["y"]
-    i_second = second["op"]["i_pass"] + second["op"]["i_sink"]
-    gm_second, _ = fit_conductance(freq, other["vout_pass", "gate"], LOW)
-    gds_second = fit_miller(freq, other["vout_pass", "vout_pass"] + other["vout_pass", "vout"], WIDE)[0]
-    feed_second = other["vout_pass", "vin"] + gm_second + gds_second
+    i_second = array_current({"pass": second["op"]["i_pass"], "vin": second["op"]["vin"]})
+    gm_second, _ = fit_conductance(freq, own(other, "gate"), LOW)
+    gds_second, _ = fit_conductance(freq, own(other, "vout_pass") + own(other, "vout"), LOW)
+    feed_second = other["vout_pass", "vin"] - load_share(other, "vin") + gm_second + gds_second
 
     # The disconnect switch's resistance falls as VIN rises, which moves the
     # array's source by a share of its current: the part of the VIN-only
     # current that scales with (gm + gds) I between the loads.
     switch_line, switch_error = fit_switch(freq, feed, feed_second, (gm_pass + gds_pass) * i_array,
                                            (gm_second + gds_second) * i_second, gds_pass, LOW)
-    rest = feed - switch_line * (gm_pass + gds_pass) * i_array
-    feed_denominator, feed_numerator, g_feed, feed_slope, _ = fit_rational(freq, rest, (freq[0], 1e8), 2)
+
+    # What the law, its switch and the minimum load leave of the output's
+    # VIN-only current
+    law_vin = (gm_pass + gds_pass) * (1 - switch_line * i_array)
+    line_vin = load_line + 1j * 2 * np.pi * freq * dynamics["c_load"]
+    load_vin = gain_op / load_gate * input_lag * line_vin - gain_op * gated_lag * law_vin
+    rest = y["vout_pass", "vin"] + law_vin - load_vin
+    feed_denominator, feed_numerator, g_feed, feed_slope, _ = fit_rational(freq, rest, (freq[0], 1e8), FEED_ORDER)
     # The rest is small beside the array's own conductance, so its misfit
     # is weighed against gds.
     inside = freq <= 1e8
@@ -927,9 +1231,9 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
     law, law_errors = fit_pass_law(point, at_second, sweeps, switch_line, op["vin"], temp)
     parameters.update({key: value for key, value in law.items() if key != "vin_op"})
     parameters.update(c_drain=c_output - c_gd, g_feed=g_feed, c_feed=feed_slope / (2 * np.pi * 1e6),
-                      feed_a0=feed_denominator[0], feed_a1=feed_denominator[1],
-                      feed_b0=feed_numerator[0], feed_b1=feed_numerator[1],
-                      i_sink=op["i_sink"], c_sink=c_sink, f_sink=f_sink)
+                      **{f"feed_a{k}": value for k, value in enumerate(feed_denominator)},
+                      **{f"feed_b{k}": value for k, value in enumerate(feed_numerator)},
+                      **{key: value for key, value in load.items() if key != "vin_op"}, c_sink=c_sink, f_sink=f_sink)
 
     # floors of the OTA output and the pass gate, with the reference out of
     # reach, and the OTA's knee above its floor from the line sweep
@@ -950,8 +1254,18 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
     gate_floor -= max(0.0, float(below) + 3 * HOLD_KNEE)
     linear = np.abs(np.asarray(line["fb"]) - np.asarray(line["ref"]) - parameters["offset"]) <= LINEAR_INPUT
     line = {key: np.asarray(value)[linear] for key, value in line.items()}
-    drive = amplifier_drive(parameters, line)
     distance = amp_floor + amp_floor_line * (np.asarray(line["vin"]) - op["vin"]) - np.asarray(line["amp"])
+
+    # Well off its floor, what the branches leave over goes to the OTA's
+    # ceiling: near VIN its top devices leave saturation and the output's
+    # conductance rises, which the operating point's ro may already hold.
+    off_floor = distance < -CEILING_CLEARANCE
+    amp_ceiling, ceiling_g, ceiling_v = fit_ceiling(
+        line["amp"][off_floor] - line["vin"][off_floor], amplifier_drive(parameters, {
+            key: value[off_floor] for key, value in line.items()}), op["amp"] - op["vin"],
+        1 / parameters["ro_ota"] + parameters["g_amp"])
+    parameters.update(amp_ceiling=amp_ceiling, ceiling_g=ceiling_g, ceiling_v=ceiling_v)
+    drive = amplifier_drive(parameters, line)
     knee_g, knee_v, knee_error = fit_knee(distance, drive, amp_floor - op["amp"])
     knee_at_op = knee_g * float(_logistic((amp_floor - op["amp"]) / knee_v))
     if knee_at_op >= 1 / parameters["ro_ota"] + parameters["g_amp"]:
@@ -984,8 +1298,17 @@ def fit_model(freq, y, fb, op, second, sweeps, temp):
         "pass_second_load_ua": i_second * 1e6, "pass_second_gm_ro": gm_second / gds_second,
         "pass_slope": law["slope"], "pass_clm_per_v": law["clm"], "pass_clm_v": law["v_clm"],
         "pass_theta_per_v": law["theta"], "pass_soft": law["soft"], "switch_ohm": law["r_switch"],
-        "switch_v": law["v_switch"], "switch_ohm_per_v": switch_line, "sink_ua": op["i_sink"] * 1e6,
+        "switch_v": law["v_switch"], "switch_ohm_per_v": switch_line,
+        "inject_gm_us": gm_inject * 1e6, "inject_corner_khz": f_inject / 1e3, "inject_error_pct": 100 * inject_error,
+        "load_base_ua": load_base * 1e6, "load_off_base_ua": off_base * 1e6, "load_line_us": load_line * 1e6,
+        "load_gate_share": load_gate, "load_ratio": ratio, "load_knee_na": load_knee * 1e9,
+        "load_ua": float(load_at_output(op["i_pass"], op["vin"], load)) * 1e6, "load_gated_gain": gain_op,
+        "load_measured_gain": gains[0], "load_idle_gain": gains[2], "load_input_pole_mhz": f_load / 1e6,
+        "load_c_ff": dynamics["c_load"] * 1e15,
+        "load_law_error_pct": 100 * load_error, "load_input_error_pct": 100 * load_errors["input"],
+        "load_replica_error_pct": 100 * load_errors["replica"],
         "amp_floor_v": amp_floor, "gate_floor_v": gate_floor, "ota_knee_mv": knee_v * 1e3,
+        "ota_ceiling_v": parameters["amp_ceiling"], "ota_ceiling_us": parameters["ceiling_g"] * 1e6,
         "pass_law_error_pct": 100 * law_errors["load"], "pass_second_load_error_pct": 100 * law_errors["second"],
         "pass_dropout_error_pct": 100 * law_errors["dropout"], "switch_error_pct": 100 * switch_error,
         "pass_feed_fit_error_pct": 100 * feed_error, "ota_knee_error_pct": 100 * knee_error,
