@@ -184,6 +184,15 @@ def test_minimum_load_dynamics_from_its_columns(case):
     assert max(misfits.values()) < 1e-2
 
 
+def test_minimum_load_ratio_given_from_elsewhere_is_kept():
+    case = rows("load_columns.csv")[0]
+    y, _ = columns_of(case)
+    dynamics, _ = fit_load_dynamics(FREQ, y, 20.0)
+
+    assert dynamics["load_ratio"] == 20.0
+    assert dynamics["f_load"] == pytest.approx(case["f_load_hz"], rel=1e-3)
+
+
 def test_minimum_load_dynamics_need_their_columns():
     y, _ = columns_of(rows("load_columns.csv")[0])
     del y["sink", "ibb_pass"]

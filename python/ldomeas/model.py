@@ -877,7 +877,7 @@ def fit_injection(freq, y, band):
 #------------------------------------------------------------------------------
 REPLICA_ORDER = 3
 
-# The load's dynamics are read at the fit's own load where it gives back at
+# The load's poles are read at the fit's own load where it gives back at
 # least this share of what it does with no load current.
 LOAD_ON = 0.01
 
@@ -928,10 +928,11 @@ def replica_response(freq, law):
                              law["replica_direct"], law["replica_slope"], 1e6)
 
 
-def fit_load_dynamics(freq, y):
+def fit_load_dynamics(freq, y, ratio=None):
     """(dynamics, {part: misfit}) of the minimum load from its columns where
     it is on: its ratio and input pole, the replica's transfer, and the
-    input's own change with VIN (load_line, c_load).
+    input's own change with VIN (load_line, c_load). A ratio given, taken
+    where the mirror is fully on, replaces the column's own.
 
     Moving the floor's gate (IBB) changes the mirror input alone: the output
     pin carries the mirror's copy and the ground pin the copy and the input.
@@ -945,9 +946,10 @@ def fit_load_dynamics(freq, y):
     freq = np.asarray(freq, dtype=float)
     copy, both = y["vout_pass", "ibb_pass"], y["sink", "ibb_pass"]
     mirror = copy / (both - copy)
-    ratio, f_load, input_misfit = fit_lag(freq, mirror, (freq[0], 1e7))
+    share, f_load, input_misfit = fit_lag(freq, mirror, (freq[0], 1e7))
+    ratio = share if ratio is None else ratio
     gain = gated_gain(y)
-    if ratio <= 0 or gain <= 0:
+    if share <= 0 or gain <= 0:
         raise ModelError("the minimum load does not follow its input or the array current")
 
     # The replica's transfer, scaled to 1 at DC, from all that the output
@@ -1151,11 +1153,16 @@ def fit_model(freq, y, fb, op, second, idle, sweeps, temp):
                       gm_bias_high=sections[1][0], f_bias_high=sections[1][1],
                       gm_inject=gm_inject, f_inject=f_inject)
 
-    # Minimum load: its dynamics where it is on, at the load or else with no
-    # load current, and its law along the load, held to the gated gains
-    # measured at the three points, hardest at the load itself.
+    # Minimum load: its ratio and its input's change with VIN with no load
+    # current, where it is fully on; its input pole and replica transfer at
+    # the fit's load if it is on there, since they slow down near its
+    # turn-off; and its law along the load, held to the gated gains at the
+    # three points, hardest at the load itself.
     gains = gated_gain(raw), gated_gain(second["y"]), gated_gain(idle["y"])
-    dynamics, load_errors = fit_load_dynamics(freq, raw if gains[0] >= LOAD_ON * gains[2] else idle["y"])
+    dynamics, load_errors = fit_load_dynamics(freq, idle["y"])
+    if gains[0] >= LOAD_ON * gains[2]:
+        at_load, load_errors = fit_load_dynamics(freq, raw, dynamics["load_ratio"])
+        dynamics.update({key: value for key, value in at_load.items() if key == "f_load" or key.startswith("replica_")})
     ratio, f_load, load_line = dynamics["load_ratio"], dynamics["f_load"], dynamics["load_line"]
     held = [(point["i_pass"], point["vin"], max(gain, 0.0), weight)
             for point, gain, weight in zip((op, second["op"], idle["op"]), gains, (30.0, 3.0, 3.0))]
