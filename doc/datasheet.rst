@@ -401,15 +401,22 @@ build/model/ldo_model.osdi, which ngspice loads with ``pre_osdi``. The model
 has the pins VIN, VSS, VOUT, VSENSE and VREF. It carries the divider, the
 OTA's transconductance with its mirror and folding poles and its output
 resistance, the compensation network to VIN, the follower with its tracking
-error and the current source's lag, the supply paths into the OTA output and
-the output node, and the leakage-tracking load. These branches are linear
-about the operating point of the fit.
+error and the current source's lag, the injection fingers of the follower's
+source, the supply paths into the OTA output and the output node, and the
+dynamics of the minimum load. These branches are linear about the operating
+point of the fit.
 
-The pass array with its disconnect switch, and the floors of the OTA output
-and the pass gate, are large-signal, so the model holds over the load and
-into dropout. The following table gives their laws. F(x) is ln(1 + e^x), UT
-the thermal voltage, and Vsg and Vsd are taken at the array's own source,
-behind the switch.
+The injection fingers push gm_inj (VIN - Vi) into the pass gate, where Vi
+follows VIN through one pole at the fingers' corner f_inj. They add nothing
+at DC and gm_inj times the rail's ripple well above the corner, which is
+what moves the pass gate a little further than VIN.
+
+The pass array with its disconnect switch, the minimum load that the array's
+current gates, the floors of the OTA output and the pass gate and the OTA
+output's ceiling are large-signal, so the model holds over the load and into
+dropout. The following table gives their laws. F(x) is ln(1 + e^x), UT the
+thermal voltage, and Vsg and Vsd are taken at the array's own source, behind
+the switch.
 
 .. list-table::
    :header-rows: 1
@@ -425,33 +432,117 @@ behind the switch.
    * - disconnect switch
      - R = R0 F((VINop - Vsw) / 50 mV) / F((VIN - Vsw) / 50 mV), in series
        with the array, since its gate sits at VSS
+   * - minimum load
+     - Iml = m Ik F(u / Ik), drawn from VOUT, with the mirror input
+       u = Ib + kb (VIN - VINop) - g Ir. Ir is the array current through the
+       replica's transfer, which is 1 at DC, and u lags by the mirror input's
+       pole f_ml. The load fades as the array current rises and is off at
+       full load.
    * - OTA output
      - pushed up by Gk Vk F(d / Vk) + 10 mS x 2 mV x F(d / 2 mV), with d the
-       floor less the output and the floor Vf0 + kf (VIN - VINop). The part
-       that the small-signal branches already carry at the operating point
-       is taken off.
+       floor less the output and the floor Vf0 + kf (VIN - VINop), and pulled
+       to VIN by Gc Vn F(c / Vn), with c the output less VIN less the
+       ceiling Vc. The part that the small-signal branches already carry at
+       the operating point is taken off both.
    * - pass gate
      - the same hold of 10 mS over 2 mV at its own floor, which also follows
        VIN
 
 Every parameter comes from block simulations at the same corner, made by the
-model bench through the sign-off netlists (the drawn blocks extracted), and
-none from the closed-loop PSRR or loop gain. The bench reads the blocks'
-short-circuit admittances at the load and the pass block's at a second load
-(150 uA, or 400 uA for a fit near 150 uA), sweeps the load from 25 uA to 1 mA,
-and lowers the rail at the load from 1.6 V (or the corner's vdd where lower)
-to 1.1 V, once with VREF held and once with VREF out of reach. The law passes
-exactly through the array's current, gm and gds at the operating point and
-is fitted to the second load and the three sweeps. The switch's change with
-VIN is the part of the array's VIN-only current that scales with
-(gm + gds) I between the two loads. The floors come from the sweep with VREF
-out of reach, lowered where the OTA swings below them with its input nearer
-balance, and the OTA's knee from the sweep with VREF held, where its input is
-within 0.1 V of balance. Points at which the output has fallen below half its
-set value are left out of every fit. Nothing in the fit bounds the gate's
-tracking of VIN or the law's shape over the load, so a pass gate that moves
-by more than the rail's ripple, or an array that changes below 50 uA, is
-taken in by refitting.
+model bench through the sign-off netlists, and none from the closed-loop
+PSRR or loop gain. The bench reads the blocks' short-circuit admittances at
+the load, the pass block's at a second load (150 uA, or 400 uA for a fit
+near 150 uA) and the minimum load's with no load current, where it is on at
+every corner. It sweeps the load from 0 to 60 uA and from 25 uA to 1 mA, and
+lowers the rail at the load from 1.6 V (or the corner's vdd where lower) to
+1.1 V, once with VREF held and once with VREF out of reach.
+
+The injection fingers' diode node (IBF) is a port of its own. gm_inj and
+f_inj come from the pass gate's current per volt on that node, times the
+node's own following of VIN with the node free, and the node is freed again
+for every other fit. The minimum load's floor gate (IBB) is moved by a source
+in series with its bias net, so that it follows IB_BUF in every other
+column. With no load current its column gives the mirror ratio m, the GATE
+column the gated share's gain, and the VIN column what is left, the input's
+own change with VIN (kb and a capacitance). The input pole f_ml and the
+replica's transfer, a third-order fit, are read at the fit's load where the
+load gives back at least 1 % of its share with no load current, since both
+slow down as the mirror turns off, and with no load current elsewhere. Ib, g
+and the knee Ik are fitted to the pass block's ground pin along both load
+sweeps. That pin carries the load and the mirror's input, whose leakage part
+grows as the mirror turns off. The fit is held to the gated share's gain at
+the load, the second load and no load current, hardest at the load.
+
+The array's own admittances are the output pin's less the ground pin's,
+since the load that the array gates leaves by both. The law passes exactly
+through the array's current, gm and gds at the operating point and is
+fitted to the second load and the three sweeps, with the array's current
+taken as the output pin's plus the minimum load. In the rail sweeps that
+load is what the ground pin carries above the mirror's off-state input,
+because near dropout the replica no longer follows the array. The switch's
+change with VIN is the part of the array's VIN-only current that scales with
+(gm + gds) I between the two loads, and the VIN-only current that the law,
+the switch and the minimum load leave is a fourth-order fit. The floors come
+from the sweep with VREF out of reach, lowered where the OTA swings below
+them with its input nearer balance, and the OTA's knee from the sweep with
+VREF held, where its input is within 0.1 V of balance. The ceiling comes
+from the points of that sweep at least 0.2 V above the floor and lies at or
+below the OTA output's operating point. Points at which the output has
+fallen below half its set value are left out of every fit. Nothing in the
+fit bounds the gate's tracking of VIN or the law's shape over the load, so a
+change of the output stage is taken in by refitting.
+
+The following table gives the injection and the minimum load of the 50 uA
+fits of the run below. The share g is the part of the array current that the
+gated sink takes from the mirror's input, Ib that input with no pass current,
+and the last column the load that the card draws at 50 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 12 14 18
+
+   * - Corner
+     - gm_inj (uS)
+     - f_inj (kHz)
+     - Ratio m
+     - Share g
+     - Input Ib (uA)
+     - Load at 50 uA (uA)
+   * - typical
+     - 22.8
+     - 114
+     - 22.2
+     - 1/52
+     - 0.53
+     - 0.0
+   * - slow_cold
+     - 21.1
+     - 148
+     - 25.0
+     - 1/50
+     - 0.38
+     - 0.0
+   * - fast_hot
+     - 23.2
+     - 120
+     - 20.4
+     - 1/64
+     - 3.29
+     - 37.6
+   * - sf_cold
+     - 21.0
+     - 140
+     - 22.0
+     - 1/49
+     - 0.38
+     - 0.0
+   * - fs_hot
+     - 22.2
+     - 124
+     - 21.0
+     - 1/69
+     - 6.27
+     - 87.6
 
 The bench runs the fitted card and the transistors in the frame of the psrr
 bench, at the fit, at the other load (50 uA for a 500 uA card and back) and
@@ -498,10 +589,15 @@ the specification's, the others are the project's own.
      - at most 25 %
 
 The following table gives the agreement figures of
-``signoff sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at iload=50u,500u --samples 0``
-on this revision, with ldo_ota, ldo_buffer and ldo_pass extracted and the
-other blocks as schematics. PSRR is in dB at 1 MHz, and the distances are in
-dB. Every row of the model bench was met at every point.
+``signoff sim signoff/ldo.toml model --schematic --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0``
+on this revision, with every block as its schematic, since the drawn
+ldo_buffer and ldo_pass do not carry the injection fingers and the gated
+minimum load yet. PSRR is in dB at 1 MHz, and the distances are in dB. Every
+row of the model bench was met at every point. The largest residuals of the
+fit were 8.04 % (OTA supply, slow_cold, 500 uA), 3.91 % (pass load,
+fast_hot, 50 uA), 4.85 % (second load, typical, 50 uA), 7.63 % (dropout,
+fs_hot, 500 uA), 0.124 % (switch, fs_hot, 500 uA), 3.05 % (VIN-only current,
+fast_hot, 50 uA) and 8.16 % (OTA knee, slow_cold, 50 uA).
 
 .. list-table::
    :header-rows: 1
@@ -516,74 +612,74 @@ dB. Every row of the model bench was met at every point.
      - Other load
    * - typical
      - 50 uA
-     - 15.88
-     - 15.88
-     - 0.002
-     - 0.88
-     - 0.97
+     - 25.96
+     - 25.66
+     - 0.295
+     - 0.30
+     - 0.01
    * - typical
      - 500 uA
-     - 14.98
-     - 14.96
-     - 0.015
-     - 0.43
-     - 0.45
+     - 28.09
+     - 27.90
+     - 0.188
+     - 0.33
+     - 0.62
    * - slow_cold
      - 50 uA
-     - 14.68
-     - 14.68
-     - 0.007
-     - 1.30
-     - 0.79
-   * - slow_cold
-     - 500 uA
-     - 12.80
-     - 12.78
-     - 0.017
-     - 0.47
-     - 0.15
-   * - fast_hot
-     - 50 uA
-     - 22.16
-     - 22.19
-     - 0.029
-     - 0.51
-     - 0.59
-   * - fast_hot
-     - 500 uA
-     - 17.84
-     - 17.83
-     - 0.006
-     - 0.41
-     - 0.07
-   * - sf_cold
-     - 50 uA
-     - 14.24
-     - 14.24
-     - 0.005
-     - 0.50
-     - 0.68
-   * - sf_cold
-     - 500 uA
-     - 12.28
-     - 12.27
-     - 0.016
-     - 0.08
+     - 26.38
+     - 26.16
+     - 0.225
      - 0.34
+     - 1.78
+   * - slow_cold
+     - 500 uA
+     - 23.08
+     - 23.06
+     - 0.019
+     - 0.53
+     - 0.04
+   * - fast_hot
+     - 50 uA
+     - 24.15
+     - 24.26
+     - 0.108
+     - 1.60
+     - 1.82
+   * - fast_hot
+     - 500 uA
+     - 28.70
+     - 28.54
+     - 0.164
+     - 0.40
+     - 2.05
+   * - sf_cold
+     - 50 uA
+     - 26.32
+     - 26.09
+     - 0.234
+     - 0.34
+     - 1.42
+   * - sf_cold
+     - 500 uA
+     - 21.76
+     - 21.73
+     - 0.033
+     - 1.13
+     - 0.09
    * - fs_hot
      - 50 uA
-     - 27.42
-     - 27.43
-     - 0.011
-     - 1.11
-     - 0.52
+     - 21.59
+     - 21.53
+     - 0.065
+     - 1.20
+     - 1.20
    * - fs_hot
      - 500 uA
-     - 20.57
-     - 20.53
-     - 0.042
-     - 0.62
-     - 0.62
+     - 27.55
+     - 27.24
+     - 0.308
+     - 0.41
+     - 0.23
 
 The following table gives the output in V and PSRR at 1 MHz in dB of the
 same run with the rail lowered until the input pin reads 1.30 V and 1.25 V,
@@ -601,80 +697,91 @@ model first and transistors second.
      - PSRR at 1.25 V
    * - typical
      - 50 uA
-     - 1.2007 / 1.2011
-     - 5.9 / 6.4
-     - 1.2005 / 1.2026
-     - 2.3 / 2.3
+     - 1.2009 / 1.2011
+     - 9.7 / 8.8
+     - 1.2009 / 1.2025
+     - 3.2 / 2.9
    * - typical
      - 500 uA
-     - 1.1993 / 1.1988
-     - 1.0 / 1.0
-     - 1.1695 / 1.1667
-     - -0.5 / -0.5
+     - 1.1994 / 1.1989
+     - 1.5 / 1.4
+     - 1.1697 / 1.1670
+     - -0.4 / -0.3
    * - slow_cold
      - 50 uA
-     - 1.1997 / 1.2020
-     - 6.8 / 7.1
+     - 1.1998 / 1.2019
+     - 9.7 / 10.1
      - 1.1944 / 1.1945
-     - 2.0 / 1.4
+     - 2.8 / 2.3
    * - slow_cold
      - 500 uA
-     - 0.9551 / 0.9376
-     - -13.2 / -13.4
-     - 0.4113 / 0.4049
-     - -19.5 / -18.1
+     - 0.9578 / 0.9406
+     - -12.2 / -12.4
+     - 0.4076 / 0.4051
+     - -19.3 / -17.1
    * - fast_hot
      - 50 uA
-     - 1.2020 / 1.2007
-     - 3.7 / 3.5
-     - 1.2011 / 1.2004
-     - 1.1 / 1.0
+     - 1.2018 / 1.2016
+     - 6.9 / 8.4
+     - 1.2017 / 1.2015
+     - 2.0 / 3.0
    * - fast_hot
      - 500 uA
-     - 1.2004 / 1.1990
-     - 0.8 / 0.9
-     - 1.1836 / 1.1822
-     - 0.0 / 0.0
+     - 1.2009 / 1.1995
+     - 1.4 / 1.3
+     - 1.1943 / 1.1932
+     - 0.1 / 0.1
    * - sf_cold
      - 50 uA
-     - 1.1816 / 1.1803
-     - 1.2 / 1.9
-     - 1.1023 / 1.0972
-     - -4.5 / -2.8
+     - 1.1818 / 1.1806
+     - 2.8 / 4.0
+     - 1.1026 / 1.0980
+     - -3.5 / -1.4
    * - sf_cold
      - 500 uA
-     - -0.0091 / -0.1481
-     - -19.8 / -19.3
-     - -0.8070 / -0.3912
-     - -20.4 / -8.0
+     - 0.0729 / -0.1488
+     - -19.1 / -18.4
+     - -0.6465 / -0.6697
+     - -19.4 / -6.6
    * - fs_hot
      - 50 uA
-     - 1.2009 / 1.1998
-     - 2.6 / 2.3
-     - 1.1982 / 1.1988
-     - 0.7 / 0.7
+     - 1.2024 / 1.2025
+     - 4.4 / 7.3
+     - 1.2016 / 1.2018
+     - 1.3 / 2.9
    * - fs_hot
      - 500 uA
-     - 1.1952 / 1.1974
-     - 0.7 / 0.7
-     - 1.1726 / 1.1713
-     - 0.0 / -0.1
+     - 1.1995 / 1.1989
+     - 1.3 / 1.2
+     - 1.1950 / 1.1939
+     - 0.1 / 0.1
 
 At 0.5 mA and slow_cold or sf_cold the pass gate's floor leaves too little
 Vsg, so the transistors have fallen out of regulation at 1.30 V already and
 the output rests on the array's saturation current. The output then moves by
 hundreds of millivolts for a few percent of current. At slow_cold the model
 places the fall within 18 mV. At sf_cold the ideal load sink drives the
-output below ground, and the model is 0.14 V off at 1.30 V and 0.42 V off at
-1.25 V. No row judges the points with the rail lowered.
+output below ground, and the model is 0.22 V off at 1.30 V and 23 mV off at
+1.25 V. At 50 uA and the hot corners the transistors' minimum load falls
+steeply as the rail nears dropout (its ground pin carries 70 uA with 1.6 V
+and 7.4 uA with 1.22 V at the input pin at fs_hot), which the model, with the
+leakage's slope at the operating point, does not follow. Its PSRR with the
+rail lowered is then 1.0 to 2.9 dB below the transistors'. No row judges the
+points with the rail lowered.
 
-The fit holds near its own corner and over the load, down to the VIN at
-which the output falls out of regulation. It carries no sequencer, current
-limit or power-down. Long ripple spectra from 1 kHz to 100 MHz and the
-rectifier's ripple shapes are run on the model by ``make spectra`` and
-recorded in the document Supply ripple spectra of the regulator model.
-``make spectra`` writes nothing when any card of its fit run misses one of
-the rows above.
+The fit holds near its own corner and over the load, down to the VIN at which
+the output falls out of regulation. It carries no sequencer, current limit or
+power-down. At the other load a card is held at 1 MHz alone, and elsewhere it
+can be further off. Below 100 kHz a 500 uA card run at 50 uA is up to 11 dB
+above the transistors at fs_hot, where it does not carry the OTA output's
+ceiling that the 50 uA point reaches, and up to 8 dB below them at fast_hot. A
+50 uA card run at 500 uA is up to 10 dB off between 1 and 10 MHz at fs_hot.
+Long ripple spectra from 1 kHz to 100 MHz and the rectifier's ripple shapes
+are run on the model by ``make spectra`` and recorded in the document Supply
+ripple spectra of the regulator model. ``make spectra`` writes nothing when
+any card of its fit run misses one of the rows above. It fits the cards on the
+drawn blocks, so its records still come from the model and the output stage
+before the injection fingers and the gated minimum load.
 
 9. Layout
 ---------
