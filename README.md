@@ -207,7 +207,7 @@ Every target that runs a configuration builds the sequencer and the GDS first. T
 
 The datasheet is doc/datasheet.rst. Its electrical table, doc/datasheet_table.rst, is written by doc/datasheet_table.py from the values of a `signoff run`.
 
-The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists. It compares the fitted model with the transistors on PSRR at 1 MHz and from 1 to 10 MHz, at the other load and with the rail lowered to 1.30 and 1.25 V at the input pin, and prints the fit's own residuals. The sequencer's self-checking testbench, reset test and wrapper test are in benches/seq/, and its stock-flow script in flow/.
+The Verilog-A model (va/ldo_model.va) is fitted at each corner and load by the model bench (benches/model/run.py), which simulates the blocks through signoff's netlists, so the drawn blocks are their extracted netlists. It compares the fitted model with the transistors on PSRR at 1 MHz and from 1 to 10 MHz, at the other load and with the rail lowered to 1.30 and 1.25 V at the input pin, and prints the fit's own residuals. The ripple injection and the gated minimum load are in the model: the bench splits the follower's injection diode (IBF) and the minimum load's floor gate (IBB) as ports of their own, and reads the minimum load with no load current and along a 0 to 60 uA load sweep. The sequencer's self-checking testbench, reset test and wrapper test are in benches/seq/, and its stock-flow script in flow/.
 
 CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model from source, runs `signoff run` on each configuration in signoff/, prints the open items and then calls `make test`.
 
