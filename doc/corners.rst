@@ -64,7 +64,8 @@ signed output error at 1.8 V and 0.25 mA together with the worst error of each
 sample over the whole input and load range. The design aims at three sigma
 plus the systematic error (the worst error without mismatch) of at most 2.4 %,
 which leaves room under the 3 % row. The following table gives the results of
-that command on this revision.
+that command on the revision with the ripple injection, the gated minimum
+load and the lvt OTA cascodes.
 
 .. list-table::
    :header-rows: 1
@@ -76,47 +77,47 @@ that command on this revision.
      - Three sigma plus systematic
      - Worst sample
    * - typical
-     - +0.021 %
-     - 0.713 %
-     - 2.138 %
-     - 2.212 %
-     - 1.678 % (sample 16)
+     - -0.055 %
+     - 0.493 %
+     - 1.478 %
+     - 1.570 %
+     - 1.122 % (sample 24)
    * - slow_cold
-     - -0.044 %
-     - 0.712 %
-     - 2.137 %
-     - 2.191 %
-     - 1.739 % (sample 16)
+     - -0.133 %
+     - 0.489 %
+     - 1.467 %
+     - 1.529 %
+     - 1.191 % (sample 24)
    * - fast_hot
-     - +0.036 %
-     - 0.714 %
-     - 2.142 %
-     - 2.236 %
-     - 1.679 % (sample 16)
+     - +0.017 %
+     - 0.496 %
+     - 1.488 %
+     - 1.773 %
+     - 1.220 % (sample 4)
    * - sf_cold
-     - -0.051 %
-     - 0.713 %
-     - 2.140 %
-     - 2.210 %
-     - 1.756 % (sample 16)
+     - -0.144 %
+     - 0.488 %
+     - 1.464 %
+     - 1.547 %
+     - 1.212 % (sample 24)
    * - fs_hot
-     - -0.015 %
-     - 0.721 %
-     - 2.162 %
-     - 2.247 %
-     - 1.782 % (sample 16)
+     - +0.101 %
+     - 0.508 %
+     - 1.523 %
+     - 2.260 %
+     - 1.821 % (sample 4)
 
-Every corner meets the 2.4 % aim. The sigma was 0.556 % at typical on the
-revision that drew the core. The draws follow the order of the devices in the
-netlist, and the bias block's new sink for the power-good comparator shifted
-every later draw, so this is a new set of 30 samples. With that sink and the
-comparator removed the old set returns exactly (0.556 %, worst 1.509 %), and
-with only the comparator's FB input moved to a source of its own the new set
-is unchanged (0.713 %), so the rise is the sampling spread of 30 draws and
-not an effect of the comparator. The first circuit had a sigma of 0.82 % at
-typical. The PMOS mirror, which carried half the variance, is now five times
-larger in area, the folding sinks three times, and each matched finger draws
-its own mismatch.
+Every corner meets the 2.4 % aim. The draws follow the order of the devices
+in the netlist, and this revision adds devices to the bias block, the
+follower and the pass block, which shifts every later draw, so this is a new
+set of 30 samples: the sigma at typical was 0.713 % on the previous set and
+0.556 % on the one before it, on circuits whose matched devices are the same
+as now. The spread between those three figures is the sampling spread of 30
+draws. fs_hot carries the largest systematic error (0.74 %), from the OTA's
+output near its ceiling at 50 uA and 1.95 V. The first circuit had a sigma of
+0.82 % at typical. The PMOS mirror, which carried half the variance, is now
+five times larger in area, the folding sinks three times, and each matched
+finger draws its own mismatch.
 
 4. Corner crossings
 -------------------
