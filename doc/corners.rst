@@ -111,8 +111,8 @@ Every corner meets the 2.4 % aim. The draws follow the order of the devices
 in the netlist, and this revision adds devices to the bias block, the
 follower and the pass block, which shifts every later draw, so this is a new
 set of 30 samples: the sigma at typical was 0.713 % on the previous set and
-0.556 % on the one before it, on circuits whose matched devices are the same
-as now. The spread between those three figures is the sampling spread of 30
+0.556 % on the one before it, with the same input pair, mirror and folding
+sinks as now. The spread between those three figures is the sampling spread of 30
 draws. fs_hot carries the largest systematic error (0.74 %), from the OTA's
 output near its ceiling at 50 uA and 1.95 V. The first circuit had a sigma of
 0.82 % at typical. The PMOS mirror, which carried half the variance, is now
