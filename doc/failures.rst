@@ -449,3 +449,24 @@ Fix
    then completed at every corner, and the porwake bench at every ramp of
    typical and sf_cold (``signoff sim signoff/ldo.toml wake`` and
    ``porwake``, extracted core), with READY 1 ns earlier than before.
+
+27. Model's VIN-only current misfit on the extracted core
+---------------------------------------------------------
+
+The model's fit of the VIN-only current into VOUT met its 4 % row on the
+schematic (3.05 % at worst) and read 5.253 % at fast_hot, 50 uA with the
+drawn blocks extracted (``signoff run signoff/ldo.toml``, model bench).
+
+Cause
+   The row weighs the misfit against the array's gds, but the fit weighed it
+   against the current's own size, with a floor of 2 % of its largest value.
+   Below 1 MHz the current is about 1 % of gds, so those decades ruled the
+   fit and the band's top, 100 MHz, kept 4 uS of misfit. A fifth or sixth
+   order left it at 5.25 and 5.32 %.
+
+Fix
+   That fit weighs every frequency alike. Refitted from the same run's
+   block data it reads 3.473 % at fast_hot and 2.089 % at fs_hot, 50 uA,
+   and at most 0.035 % elsewhere, and the model bench then met every row at
+   every corner and load (``signoff sim signoff/ldo.toml model``, extracted
+   core).

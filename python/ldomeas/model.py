@@ -1224,9 +1224,12 @@ def fit_model(freq, y, fb, op, second, idle, sweeps, temp):
     line_vin = load_line + 1j * 2 * np.pi * freq * dynamics["c_load"]
     load_vin = gain_op / load_gate * input_lag * line_vin - gain_op * gated_lag * law_vin
     rest = y["vout_pass", "vin"] + law_vin - load_vin
-    feed_denominator, feed_numerator, g_feed, feed_slope, _ = fit_rational(freq, rest, (freq[0], 1e8), FEED_ORDER)
     # The rest is small beside the array's own conductance, so its misfit
-    # is weighed against gds.
+    # is weighed against gds, and the fit weighs every frequency alike
+    # (floor 1): weighed against |rest|, the decades where the rest is a
+    # percent of gds ruled the fit and left 5 % of gds at 100 MHz.
+    feed_denominator, feed_numerator, g_feed, feed_slope, _ = fit_rational(freq, rest, (freq[0], 1e8), FEED_ORDER,
+                                                                           floor=1.0)
     inside = freq <= 1e8
     feed_model = rational_response(freq[inside], feed_denominator, feed_numerator, g_feed, feed_slope, 1e6)
     feed_error = float(np.max(np.abs(feed_model - rest[inside]))) / gds_pass
