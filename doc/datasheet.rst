@@ -186,6 +186,11 @@ nothing.
 
 .. include:: datasheet_table.rst
 
+Every row is met except the project's input_current_no_load, which reads
+105.3 uA at fast_hot and 158.2 uA at fs_hot, 1.95 V, against its 100 uA and
+stays open after three recorded attempts (section 7). Both stretch rows are
+met.
+
 The following figures are printed by the same benches, and no row judges
 them. They come from ``signoff sim signoff/ldo.toml`` on this revision with
 the drawn blocks extracted, and the ground current at 50 uA from ``make
