@@ -35,7 +35,7 @@ Each analog block is one hand-written SPICE subcircuit in spice/, and ldo_core w
 | ldo_ota | folded cascode, PMOS input, cascode mirror to VIN, output pulled to VIN when off | VIN VSS INP INM OUT IB EN |
 | ldo_comp | Rz (res_high_po) in series with Cc (cap_mim_m3_1) from OUT to VIN | OUT VIN |
 | ldo_buffer | pfet_01v8_lvt source follower, body tied to its source in its own n-well, ripple injection into GATE above 110 kHz from three source fingers biased by IBF, pass-gate tie to VIN when off | VIN VSS IN GATE IB IBF EN |
-| ldo_pass | pfet_01v8 disconnect switch, pfet_01v8_lvt pass array of 5 um fingers, one replica finger, leakage-tracking minimum load gated off by the replica current (REP) with a floor from the follower's mirror (IBB) | VIN VSS GATE VOUT SENSE EN REP IBB |
+| ldo_pass | pfet_01v8 disconnect switch, pfet_01v8_lvt pass array of 5 um fingers, one replica finger, minimum load that tracks its leakage, gated off by the replica current (REP) with a floor from the follower's mirror (IBB) | VIN VSS GATE VOUT SENSE EN REP IBB |
 | ldo_divider | res_high_po halves with cap_mim_m3_1 across each, opened by EN low | VSENSE FB VSS EN |
 | ldo_ilim | replica current against a 3-bit threshold on a 1 pF integrating node, clamp on the OTA output, release clamp that pulls the OTA output up when VOUT rises faster than about 1 V/us | VIN VSS SENSE VOUT CLAMP ILIM0 ILIM1 ILIM2 IB EN NREP |
 | ldo_pgood | comparator of FB against VREF with its trip built into the pair's width ratio (1.4 to 1.8 % below VREF) and hysteresis | VIN VSS VREF FB IB EN PGOOD |
@@ -47,7 +47,7 @@ The ports differ from the architecture plan in five places. ldo_buffer has IBF, 
 
 ## 3 Results
 
-The figures of the following table come from `signoff run signoff/ldo.toml` (signoff 1.6c) on this revision, at the five corners of the configuration and over the 30 fixed-seed mismatch samples of the reg and pgood benches at typical. ldo_ota, ldo_buffer and ldo_pass ran as their extracted netlists (capacitance only), and the other blocks as schematics with junction areas and estimated wire loads. ldo_core keeps its estimates of the wiring between blocks. The run ended SIGNOFF PASS, with every binding row met (33 items of its spec check) and the three planted faults of that revision caught. The stretch row psrr_1m_stretch was missed and is printed. The rows of the sequencer and the flow were then rerun with `signoff sim signoff/ldo.toml seq` and `signoff sim signoff/ldo.toml flow` on this revision, which adds the wrapper test, the timing exceptions of the asynchronous inputs, the fastest Liberty corner and the output loads of the analog pins, and their figures below come from those runs. The whole run has not been repeated on this revision. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
+The figures of the following table come from `signoff run signoff/ldo.toml` (signoff 1.6c) on this revision, at the five corners of the configuration and over the 30 fixed-seed mismatch samples of the reg and pgood benches at typical. ldo_ota, ldo_buffer and ldo_pass ran as their extracted netlists (capacitance only), and the other blocks as schematics with junction areas and estimated wire loads. ldo_core keeps its estimates of the wiring between blocks. The run ended SIGNOFF OPEN: every row of the specification is met, both stretch rows included, the four planted faults are caught, and one row of the project's own, input_current_no_load, is missed and stays on signoff/pending after three recorded attempts. The three block configurations ended SIGNOFF PASS. The datasheet (doc/datasheet.rst) gives the least, typical and greatest figure of every row.
 
 The corners are the three locked ones and two of the project's own. The kit's sf and fs process files skew the lvt PMOS hardest, so they bound the output stage where ss and ff do not.
 
@@ -63,84 +63,91 @@ The following table gives the worst value of each row over the corners and condi
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| function_typical | 1.164 to 1.236 V | 1.2002 V | typical | extracted |
-| function | 1.164 to 1.236 V | 1.1990 to 1.2002 V | fs_hot, typical | extracted |
-| regulation | at most 3 % | 0.094 % | fast_hot | extracted |
-| regulation_mismatch | at most 3 % | 1.678 % | typical, sample 16 of 30 | extracted |
-| psrr_to_100k | at least 20 dB | 23.07 dB | sf_cold, 500 uA, 1.6 V | extracted |
-| psrr_1m | at least 10 dB | 11.84 dB | fs_hot, 500 uA, 1.6 V | extracted |
-| psrr_1m_to_10m | at least 0 dB | 9.13 dB | fs_hot, 500 uA, 1.6 V | extracted |
-| psrr_1m_stretch | at least 18 dB (stretch) | 11.84 dB, missed | fs_hot, 500 uA, 1.6 V | extracted |
-| phase_margin | at least 50 deg | 53.21 deg | sf_cold, 500 uA, 1.95 V | extracted |
-| undershoot | at most 150 mV | 108.96 mV | typical, 1.6 V | extracted |
-| ready_time | at most 20 us | 15.21 us | every corner | extracted |
-| ready_settled | at most 2 % | 0.0001 % | typical | extracted |
-| wake_overshoot | at most 1.3 V | 1.2002 V | typical | extracted |
-| ground_current | at most 70 uA | 57.80 uA | typical, 1.8 V | extracted |
+| function_typical | 1.164 to 1.236 V | 1.2003 V | typical | extracted |
+| function | 1.164 to 1.236 V | 1.1990 to 1.2011 V | sf_cold, fs_hot | extracted |
+| regulation | at most 3 % | 0.737 % | fs_hot | extracted |
+| regulation_mismatch | at most 3 % | 1.122 % | typical, sample 24 of 30 | extracted |
+| psrr_to_100k | at least 20 dB | 24.37 dB | sf_cold, 500 uA, 1.6 V | extracted |
+| psrr_1m | at least 10 dB | 20.06 dB | fast_hot, 500 uA, 1.6 V | extracted |
+| psrr_1m_to_10m | at least 0 dB | 12.67 dB | slow_cold, 500 uA, 1.95 V | extracted |
+| psrr_1m_stretch | at least 18 dB (stretch) | 20.06 dB | fast_hot, 500 uA, 1.6 V | extracted |
+| phase_margin | at least 50 deg | 54.14 deg | sf_cold, 500 uA, 1.95 V | extracted |
+| undershoot | at most 150 mV | 109.41 mV | typical, 1.6 V | extracted |
+| ready_time | at most 20 us | 15.20 us | every corner | extracted |
+| ready_settled | at most 2 % | 0.034 % | sf_cold | extracted |
+| wake_overshoot | at most 1.3 V | 1.2011 V | fs_hot | extracted |
+| ground_current | at most 70 uA | 57.71 uA | typical, 1.8 V | extracted |
 | powerdown_current | at most 10 uA | 0.975 uA | fast_hot | extracted |
 | powerdown_current_stretch | at most 2 uA (stretch) | 0.975 uA | fast_hot | extracted |
-| gate_headroom | at most 0.85 V | 0.809 V | slow_cold, 1.6 V | extracted |
-| bias_startup | at most 3 us | 0.115 us | slow_cold | extracted |
+| gate_headroom | at most 0.85 V | 0.802 V | slow_cold, 1.6 V | extracted |
+| bias_startup | at most 3 us | 0.114 us | slow_cold | extracted |
 | bias_current | at least 0.5 uA | 0.781 uA | sf_cold | extracted |
-| model_agreement | at most 3 dB | 0.045 dB | fs_hot, 500 uA | model against extracted |
-| sequencer_bench | 0 failed checks | 0 of 507,486 | one run | Icarus |
+| model_agreement | at most 3 dB | 0.300 dB | fs_hot, 500 uA | model against extracted |
+| sequencer_bench | 0 failed checks | 0 | one run | Icarus |
 | sequencer_reset | 0 unknown bits | 0 | one run | Icarus |
 | flow_routed | 0 violations | 0 | one run | flow |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 1.411, 1.863 ns | slow, fast Liberty | flow |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.645, 0.172 ns | slow, fast Liberty | flow |
-| limit_phase_margin | at least 45 deg | 59.80 deg | sf_cold, code 0 | extracted |
-| limit_ringing | at most 10 mV | 0.017 mV | sf_cold | extracted |
-| pass_intrinsic_gain | at least 4 | 4.95 | fs_hot, 1.6 V | extracted |
-| por_function | 1.164 to 1.236 V | 1.1990 to 1.2002 V | fs_hot, typical | extracted |
-| por_ready_settled | at most 2 % | 1.232 % | fast_hot, 1 ms ramp | extracted |
+| model_agreement_1m_to_10m | at most 3 dB | 2.22 dB | sf_cold, 500 uA | model against extracted |
+| model_agreement_off_fit | at most 3 dB | 2.03 dB | fast_hot, 50 uA card at 500 uA | model against extracted |
+| model_fit_ota_supply | at most 30 % | 8.90 % | sf_cold, 50 uA | model fit |
+| model_fit_pass_load | at most 8 % | 4.20 % | fs_hot, 50 uA | model fit |
+| model_fit_pass_second_load | at most 6 % | 4.65 % | typical, 50 uA | model fit |
+| model_fit_pass_dropout | at most 12 % | 7.84 % | fs_hot, 500 uA | model fit |
+| model_fit_switch | at most 0.5 % | 0.133 % | fs_hot, 500 uA | model fit |
+| model_fit_pass_feed | at most 4 % | 3.47 % | fast_hot, 50 uA | model fit |
+| model_fit_ota_knee | at most 25 % | 9.01 % | sf_cold, 500 uA | model fit |
+| ground_current_all | at most 100 uA | 79.90 uA | fs_hot, 1.95 V | extracted |
+| input_current_no_load | at most 100 uA | 158.25 uA, missed | fs_hot, 1.95 V (105.31 uA at fast_hot) | extracted |
+| output_light_load | 1.164 to 1.236 V | 1.2181 V | fs_hot | extracted |
+| output_ten_ua | 1.164 to 1.236 V | 1.2151 V | fs_hot | extracted |
+| phase_margin_light_load | at least 45 deg | 47.61 deg | typical, no load, 1.95 V | extracted |
+| light_load_ringing | at most 10 mV | 0 mV | every corner | extracted |
+| large_ripple_gap | at most 1 dB | 0.079 dB | sf_cold, 50 uA, 1.95 V | extracted |
+| large_ripple_peak | at least 18 dB | 20.03 dB | fast_hot, 500 uA, 1.6 V | extracted |
+| limit_phase_margin | at least 45 deg | 59.22 deg | sf_cold, code 0 | extracted |
+| limit_ringing | at most 10 mV | 0.262 mV | sf_cold | extracted |
+| pass_intrinsic_gain | at least 4 | 6.65 | fs_hot, 1.6 V | extracted |
+| por_function | 1.164 to 1.236 V | 1.1990 to 1.2011 V | sf_cold, fs_hot | extracted |
+| por_ready_settled | at most 2 % | 1.337 % | fs_hot, 1 ms ramp | extracted |
 | pgood_threshold | 1 to 2 % | 1.423 to 1.800 % | sf_cold, fs_hot | extracted |
-| pgood_threshold_mismatch | 0.3 to 2.5 % | 0.995 to 2.086 % | typical, 30 samples | extracted |
-| overload_release | at most 1.3 V | 1.268 V | fs_hot, 50 uA | extracted |
-| sequencer_wrapper | 0 differing bits | 0 of 2,598 | one run | Icarus |
+| pgood_threshold_mismatch | 0.3 to 2.5 % | 0.942 to 1.755 % | typical, 30 samples | extracted |
+| sequencer_wrapper | 0 differing bits | 0 | one run | Icarus |
 | flow_hold_fastest | at least 0 ns | 0.158 ns | fastest Liberty | flow |
 | flow_slew_slow | at least 0 ns | 0.368 ns | slow Liberty | flow |
 | flow_capacitance_slow | at least 0 pF | 0.0079 pF | slow Liberty | flow |
 | flow_port_delay_cells | 0 cells | 0 | one run | flow |
+| overload_release | at most 1.3 V | 1.2941 V | fs_hot, 50 uA | extracted |
 
-The last thirteen rows are the project's own, for the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip, the output's peak after an overload is released, the d_cosim wrapper's bit order and the hardened sequencer's electrical limits. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. The same run printed a loop gain at 1 kHz of 65.1 dB at slow_cold, 500 uA, 1.6 V, and an OTA low end of 0.26 V at slow_cold, 1.6 V (swing bench).
+The rows from model_agreement_1m_to_10m on are the project's own: the model's agreement and fit, the ground and input current at every corner, the output and phase margin below the specified load, the gated load's own loop, a 50 mV ripple at 1 MHz against the AC figure, the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip, the d_cosim wrapper's bit order, the hardened sequencer's electrical limits and the output's peak after an overload is released. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. At sf_cold, outside that row's corner, it reads 0.846 V.
 
 The following table lists the planted faults of signoff/ldo.toml. Each is a patch under tests/cases/faults/ that signoff applies to a copy of the project, and each must fail its row there.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| comp_cap_decade | compensation capacitor drawn 16 um square in place of 50 um, a decade low | phase_margin (18 to 30 degrees at typical) |
-| pgood_ratio_lost | power-good reference fingers drawn at the FB fingers' width, so the trip moves to VREF | pgood_threshold (0.15 % at typical) |
+| comp_cap_decade | compensation capacitor drawn 16 um square in place of 50 um, a decade low | phase_margin (10.2 to 32.6 degrees) |
+| pgood_ratio_lost | power-good reference fingers drawn at the FB fingers' width, so the trip moves to VREF | pgood_threshold (0.04 to 0.16 %) |
 | ready_on_raw_pgood | sequencer leaves SETTLE on the raw PGOOD in place of its synchronised copy | sequencer_bench (2,313 failed checks) |
 | ilim_reversed_in_wrapper | d_cosim wrapper packs ILIM<2:0> in reverse order | sequencer_wrapper (128 differing bits) |
 
-The figure of ilim_reversed_in_wrapper comes from `signoff sim signoff/ldo.toml seq` on a copy of this revision with its patch applied, and the others from the signoff run.
+The figures come from the signoff run, which applies each patch to a copy of this revision.
 
-Each drawn block also has a configuration of its own (kind analog), with the three locked corners and one row on that block alone. `signoff run` on each ended SIGNOFF PASS on this revision, with zero errors in both DRC decks, an LVS match and the block's row met on its extracted netlist. The following table gives their rows.
+Each drawn block also has a configuration of its own (kind analog), with the three locked corners and rows on that block alone, each of which moves with the drawing except pass_gm_ro and ota_dc_gain. A bench that loads a neighbour loads it as drawn: ldo_buffer's configuration lists ldo_pass with its layout, and ldo_ota's lists ldo_buffer. `signoff run` on each ended SIGNOFF PASS on this revision, with zero errors in both DRC decks, an LVS match and every row met on the extracted netlists. The limits of the capacitance rows come from the follower's pole budget: its conductance at fast_hot, 0.168 mS, allows 0.334 pF on GATE for 80 MHz, of which 0.27 pF is the pass array's and 0.064 pF the follower block's. The following table gives their rows.
 
 | Configuration | Row | Limit | Figures at typical, slow_cold, fast_hot |
 |---|---|---|---|
-| ldo_ota | ota_dc_gain, OTA gain into the follower and compensation network | at least 40 dB | 56.8, 51.4, 55.2 dB |
-| ldo_buffer | buffer_pole, follower pole driving the pass array at 0.5 mA | at least 80 MHz | 102.6, 121.4, 83.1 MHz |
-| ldo_pass | pass_gm_ro, pass array gm ro at 0.5 mA, 1.6 V | at least 4 | 8.75, 9.94, 6.32 |
+| ldo_ota | ota_dc_gain, OTA gain into the drawn follower and the compensation network | at least 40 dB | 55.4, 50.5, 54.2 dB |
+| ldo_ota | ota_second_pole, OTA pole at the FR folding node, output held | at least 80 MHz | 94.4, 103.4, 83.4 MHz |
+| ldo_buffer | buffer_pole, follower pole driving the drawn pass array at 0.5 mA | at least 80 MHz | 95.9, 113.0, 80.8 MHz |
+| ldo_buffer | buffer_gate_cap, the follower block's own capacitance on GATE | at most 0.064 pF | 0.0604, 0.0602, 0.0617 pF |
+| ldo_pass | pass_gm_ro, pass array gm ro at 0.5 mA, 1.6 V | at least 4 | 8.76, 9.94, 7.19 |
+| ldo_pass | pass_gate_cap, the pass array's capacitance on GATE at 0.5 mA | at most 0.27 pF | 0.241, 0.227, 0.260 pF |
 
 The corner crossings, the mismatch statistics at every corner and the OTA's saturation margins are recorded in the document Corners and mismatch in doc/, with the commands that made them.
 
-Some behaviour lies outside the specified range and no row judges it. With `signoff sim` on this revision (extracted), the output at 1.95 V reads 1.2013 V with no load and 10 uA at fast_hot, because the leakage-tracking load holds the pass above its leakage. At slow_cold and typical, where that load is negligible, the loop's phase margin at no load falls to 39 and 42 degrees (loop bench), and is 55 degrees or more from 10 uA up. The leakage-tracking load raises the ground current hot and fast: at 0.5 mA and 1.95 V the iq bench reads 308 uA at fast_hot and 564 uA at fs_hot (against 57.8 uA at typical), where no row applies. A load that falls from 0.5 mA to 50 uA within 1 us lifts the output by about 135 mV at typical and slow_cold (`make curves`), and no row judges that edge.
+Some behaviour lies outside the specified range, and no row judges it. The same signoff run printed these figures. A load that falls from 0.5 mA to 50 uA within 1 us lifts the output by 94 mV (fs_hot) to 137 mV (typical, 1.6 V), as it did before this revision (step bench). A step from no load to 0.5 mA and back in 1 us moves the output by up to 217 mV at the cold corners and typical and by 103 to 143 mV hot (lightstep bench). The gated minimum load stays on up to about 0.3 mA at fs_hot, so the ground current there is 149 uA at 50 uA (`make curves`).
 
-The model gained its dropout after that run, with rows of the project's own on its agreement and on its fit. `signoff sim signoff/ldo.toml model --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at iload=50u,500u --samples 0` on this revision met each of them at every corner and both loads, with the three drawn blocks extracted. A whole `signoff run` has not been made since, so the table above still gives model_agreement from the earlier model. The following table gives the model bench's rows from that run.
-
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| model_agreement | at most 3 dB | 0.042 dB | fs_hot, 500 uA |
-| model_agreement_1m_to_10m | at most 3 dB | 1.30 dB | slow_cold, 50 uA |
-| model_agreement_off_fit | at most 3 dB | 0.97 dB | typical, 50 uA card at 500 uA |
-| model_fit_ota_supply | at most 30 % | 14.5 % | sf_cold, 50 uA |
-| model_fit_pass_load | at most 8 % | 3.51 % | typical, 50 uA |
-| model_fit_pass_second_load | at most 6 % | 1.97 % | fast_hot, 50 uA |
-| model_fit_pass_dropout | at most 12 % | 7.12 % | fs_hot, 500 uA |
-| model_fit_switch | at most 0.5 % | 0.011 % | typical, 50 uA |
-| model_fit_pass_feed | at most 4 % | 1.87 % | slow_cold, 500 uA |
-| model_fit_ota_knee | at most 25 % | 8.92 % | slow_cold, 50 uA |
+The design aims of this revision beyond the rows were 20 dB of PSRR at 1 MHz, 55 degrees of phase margin and at most 120 mV of undershoot at every corner and crossing. At the five corners PSRR at 1 MHz (20.06 dB) and the undershoot (109.4 mV) meet them, and the phase margin reads 54.14 degrees at sf_cold. At the crossings of `make crossings` PSRR at 1 MHz reads 19.90 dB, the phase margin 54.29 degrees and the undershoot 125.0 mV at worst; the document Corners and mismatch gives them.
 
 The model, the spectra and the datasheet are described in section 5. The design failures met so far are kept in doc/failures.rst.
 
@@ -213,7 +220,7 @@ CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model fr
 
 ## 6 Open items
 
-Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built, and the list holds only the stretch row psrr_1m_stretch, missed at 11.84 dB at fs_hot, 500 uA, 1.6 V. PSRR at 1 MHz equals the loop's return difference there, so better gate tracking alone cannot reach 18 dB.
+Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built and every row of it is met, the stretch rows included. The list holds one row of the project's own, input_current_no_load: with no load the regulator draws 158.25 uA at fs_hot and 105.31 uA at fast_hot, 1.95 V, against 100 uA, because the minimum load that keeps the lvt array's gate off VIN must exceed the array's own leakage there. Three throttles of the follower's source met the current and lost the no-load phase margin; their records are in doc/attempts and the document Design failures, section 22.
 
 The blocks outside the drawn core (bias, compensation, divider, current limit, power-good, power-on reset) are simulated as schematics with estimated wire loads, and the sequencer is hardened only as far as the stock flow's routed block.
 
