@@ -37,5 +37,12 @@ foreach volts 1.6 1.95
   end
 end
 
+* the stretch row's worst case, read off the last sweep's neighbour
+alter vrail dc=1.6
+alter iload dc=500u
+ac dec 40 10 100meg
+let psrr_db = db(v(vin)/v(vout))
+meas ac full_low_rail_1m_db find psrr_db at=1meg
+
 .endc
 .end
