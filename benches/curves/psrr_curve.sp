@@ -37,7 +37,7 @@ foreach volts 1.6 1.95
   end
 end
 
-* the stretch row's worst case, read off the last sweep's neighbour
+* PSRR at 1 MHz at 0.5 mA and 1.6 V, printed
 alter vrail dc=1.6
 alter iload dc=500u
 ac dec 40 10 100meg
