@@ -243,26 +243,31 @@ includes.
 
 The curves are made by ``make curves``, which runs the curve benches of
 benches/curves.toml under ``signoff sim`` on the extracted core and plots them
-with doc/plot_curves.py. Each corner runs at its own rail.
+with doc/plot_curves.py, on this revision. Each corner runs at its own rail
+unless a curve sweeps the rail.
 
 Supply rejection is referred to the VIN pin, at both loads and at both ends of
-the rail (1.6 V at slow_cold, 1.95 V at fast_hot). The sharp peak near 11 MHz
-is a null of the output's response and gives no margin.
+the rail, at typical and at the two corners that skew the lvt PMOS (sf_cold
+and fs_hot), each at both rails. PSRR at 1 MHz is 20.35 dB at worst there
+(fs_hot, 0.5 mA, 1.6 V). From 100 kHz to a few MHz the ripple injection
+holds the curves near 20 to 30 dB, where the pass array's own output
+resistance used to let them fall to 12 dB. The sharp peaks near 7 to 10 MHz
+at 1.6 V are nulls of the output's response and give no margin.
 
 .. image:: curves/psrr.png
    :width: 90%
 
 The loop gain is measured by Tian's method at typical, 1.8 V. The phase margin
-is 69.0 degrees at 50 uA (crossover 1.52 MHz) and 58.9 degrees at 0.5 mA
-(crossover 6.14 MHz).
+is 68.9 degrees at 50 uA (crossover 1.50 MHz) and 59.3 degrees at 0.5 mA
+(crossover 6.23 MHz).
 
 .. image:: curves/loop.png
    :width: 90%
 
 The load steps from 50 uA to 0.5 mA and back with 1 us edges. The undershoot
-is 107.6 mV at typical and slow_cold and 54.9 mV at fast_hot. On the way back
-the output overshoots by 134.7 mV at typical and 136.4 mV at slow_cold, to
-about 1.335 V.
+is 108.2 mV at typical, 107.0 mV at slow_cold and 80.9 mV at fast_hot. On the
+way back the output overshoots by 135.4 mV at typical, 135.9 mV at slow_cold
+and 100.8 mV at fast_hot, to about 1.335 V at worst.
 
 .. image:: curves/step.png
    :width: 90%
@@ -276,6 +281,15 @@ The power-down input current is taken at the fast process, 1.95 V, with the
 output held at 0 V. It is 0.975 uA at 85 C and 3.2 nA at -20 C.
 
 .. image:: curves/pd_temperature.png
+   :width: 90%
+
+The ground current (input current less load) is taken against load at -20,
+27 and 85 C, at typical and at fs_hot, where the lvt pass array leaks most.
+At 0.5 mA it is 63.0 uA at typical and 79.9 uA at fs_hot at 85 C, because
+the minimum load is then off. At 85 C on fs it is 158.2 uA with no load and
+149.6 uA at 50 uA: there the minimum load stays on up to about 0.3 mA.
+
+.. image:: curves/ground_current.png
    :width: 90%
 
 6. Wake sequence and timing
