@@ -842,15 +842,24 @@ The following table gives their sizes.
      - Size
      - Matching
    * - ldo_ota
-     - 44.6 x 55 um
+     - 44.6 x 58.1 um
      - input pair in common centroid with dummies, in its own n-well tied
-       to TAIL; mirror and sinks interdigitated
+       to TAIL; degeneration resistors interleaved ABBABAAB; the pair's
+       source and fold tracks mirrored and of equal length; mirror and
+       sinks interdigitated
    * - ldo_buffer
-     - 17.3 x 19.1 um
-     - follower in its own n-well tied to its source
+     - 49.3 x 35.6 um
+     - follower in its own n-well tied to its source, inside a substrate
+       ring; current source, injection fingers and both diodes in one
+       array, symmetric about its centre; GATE clear of the mirror's gates
    * - ldo_pass
-     - 32.8 x 39.8 um
+     - 32.8 x 33.2 um
      - replica finger at the array's centre, switch in its own well
+
+layout/centroids.py (``make centroids``) reads the matched groups from the
+GDS and prints their centroid offsets. Every offset of the drawn core is
+0.000 um, and a pair drawn AABB, planted by the test suite, reads 10.28 um
+and fails.
 
 The bias, compensation, divider, current limit, power-good, power-on reset and
 the sequencer are not drawn yet. Their figures in section 4 come from their
