@@ -549,39 +549,39 @@ and the last column the load that the card draws at 50 uA.
      - Load at 50 uA (uA)
    * - typical
      - 22.8
-     - 114
+     - 102
      - 22.2
      - 1/52
      - 0.53
      - 0.0
    * - slow_cold
      - 21.1
-     - 148
+     - 132
      - 25.0
-     - 1/50
-     - 0.38
+     - 1/51
+     - 0.39
      - 0.0
    * - fast_hot
      - 23.2
-     - 120
+     - 108
      - 20.4
-     - 1/64
+     - 1/65
      - 3.29
      - 37.6
    * - sf_cold
      - 21.0
-     - 140
+     - 125
      - 22.0
-     - 1/49
+     - 1/50
      - 0.38
      - 0.0
    * - fs_hot
      - 22.2
-     - 124
+     - 112
      - 21.0
      - 1/69
-     - 6.27
-     - 87.6
+     - 6.28
+     - 88.1
 
 The bench runs the fitted card and the transistors in the frame of the psrr
 bench, at the fit, at the other load (50 uA for a 500 uA card and back) and
@@ -628,15 +628,13 @@ the specification's, the others are the project's own.
      - at most 25 %
 
 The following table gives the agreement figures of
-``signoff sim signoff/ldo.toml model --schematic --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0``
-on this revision, with every block as its schematic, since the drawn
-ldo_buffer and ldo_pass do not carry the injection fingers and the gated
-minimum load yet. PSRR is in dB at 1 MHz, and the distances are in dB. Every
-row of the model bench was met at every point. The largest residuals of the
-fit were 8.04 % (OTA supply, slow_cold, 500 uA), 3.91 % (pass load,
-fast_hot, 50 uA), 4.85 % (second load, typical, 50 uA), 7.63 % (dropout,
-fs_hot, 500 uA), 0.124 % (switch, fs_hot, 500 uA), 3.05 % (VIN-only current,
-fast_hot, 50 uA) and 8.16 % (OTA knee, slow_cold, 50 uA).
+``signoff run signoff/ldo.toml`` on this revision, with ldo_ota, ldo_buffer
+and ldo_pass extracted. PSRR is in dB at 1 MHz, and the distances are in dB.
+Every row of the model bench was met at every point. The largest residuals
+of the fit were 8.90 % (OTA supply, sf_cold, 50 uA), 4.20 % (pass load,
+fs_hot, 50 uA), 4.65 % (second load, typical, 50 uA), 7.84 % (dropout,
+fs_hot, 500 uA), 0.133 % (switch, fs_hot, 500 uA), 3.47 % (VIN-only current,
+fast_hot, 50 uA) and 9.01 % (OTA knee, sf_cold, 500 uA).
 
 .. list-table::
    :header-rows: 1
@@ -651,74 +649,74 @@ fast_hot, 50 uA) and 8.16 % (OTA knee, slow_cold, 50 uA).
      - Other load
    * - typical
      - 50 uA
-     - 25.96
-     - 25.66
-     - 0.295
-     - 0.30
-     - 0.01
+     - 25.80
+     - 25.52
+     - 0.283
+     - 0.28
+     - 0.00
    * - typical
      - 500 uA
-     - 28.09
-     - 27.90
-     - 0.188
-     - 0.33
-     - 0.62
-   * - slow_cold
-     - 50 uA
-     - 26.38
-     - 26.16
-     - 0.225
-     - 0.34
-     - 1.78
-   * - slow_cold
-     - 500 uA
-     - 23.08
-     - 23.06
-     - 0.019
-     - 0.53
-     - 0.04
-   * - fast_hot
-     - 50 uA
-     - 24.15
-     - 24.26
-     - 0.108
-     - 1.60
-     - 1.82
-   * - fast_hot
-     - 500 uA
-     - 28.70
-     - 28.54
+     - 28.14
+     - 27.98
      - 0.164
-     - 0.40
-     - 2.05
-   * - sf_cold
+     - 0.38
+     - 0.72
+   * - slow_cold
      - 50 uA
-     - 26.32
-     - 26.09
-     - 0.234
+     - 26.54
+     - 26.28
+     - 0.258
      - 0.34
-     - 1.42
+     - 1.82
+   * - slow_cold
+     - 500 uA
+     - 22.98
+     - 23.00
+     - 0.018
+     - 0.50
+     - 0.00
+   * - fast_hot
+     - 50 uA
+     - 23.73
+     - 23.85
+     - 0.120
+     - 1.61
+     - 2.03
+   * - fast_hot
+     - 500 uA
+     - 28.73
+     - 28.58
+     - 0.144
+     - 0.48
+     - 2.02
+   * - sf_cold
+     - 50 uA
+     - 26.59
+     - 26.33
+     - 0.263
+     - 0.35
+     - 1.62
    * - sf_cold
      - 500 uA
-     - 21.76
-     - 21.73
-     - 0.033
-     - 1.13
-     - 0.09
+     - 21.62
+     - 21.62
+     - 0.001
+     - 2.22
+     - 0.34
    * - fs_hot
      - 50 uA
-     - 21.59
-     - 21.53
-     - 0.065
-     - 1.20
-     - 1.20
+     - 20.87
+     - 20.85
+     - 0.019
+     - 1.15
+     - 0.54
    * - fs_hot
      - 500 uA
-     - 27.55
-     - 27.24
-     - 0.308
-     - 0.41
-     - 0.23
+     - 27.32
+     - 27.02
+     - 0.300
+     - 0.38
+     - 0.56
 
 The following table gives the output in V and PSRR at 1 MHz in dB of the
 same run with the rail lowered until the input pin reads 1.30 V and 1.25 V,
@@ -736,82 +734,84 @@ model first and transistors second.
      - PSRR at 1.25 V
    * - typical
      - 50 uA
-     - 1.2009 / 1.2011
-     - 9.7 / 8.8
-     - 1.2009 / 1.2025
-     - 3.2 / 2.9
+     - 1.2012 / 1.2015
+     - 9.4 / 8.8
+     - 1.2012 / 1.2032
+     - 3.0 / 2.8
    * - typical
      - 500 uA
-     - 1.1994 / 1.1989
-     - 1.5 / 1.4
-     - 1.1697 / 1.1670
+     - 1.1994 / 1.1987
+     - 1.4 / 1.4
+     - 1.1696 / 1.1670
      - -0.4 / -0.3
    * - slow_cold
      - 50 uA
-     - 1.1998 / 1.2019
-     - 9.7 / 10.1
-     - 1.1944 / 1.1945
-     - 2.8 / 2.3
+     - 1.1999 / 1.2020
+     - 9.5 / 10.1
+     - 1.1945 / 1.1946
+     - 2.7 / 2.3
    * - slow_cold
      - 500 uA
-     - 0.9578 / 0.9406
+     - 0.9558 / 0.9385
      - -12.2 / -12.4
-     - 0.4076 / 0.4051
-     - -19.3 / -17.1
+     - 0.4166 / 0.4049
+     - -19.1 / -17.1
    * - fast_hot
      - 50 uA
-     - 1.2018 / 1.2016
-     - 6.9 / 8.4
-     - 1.2017 / 1.2015
-     - 2.0 / 3.0
+     - 1.2023 / 1.2020
+     - 6.9 / 8.2
+     - 1.2023 / 1.2021
+     - 1.9 / 2.9
    * - fast_hot
      - 500 uA
-     - 1.2009 / 1.1995
-     - 1.4 / 1.3
-     - 1.1943 / 1.1932
+     - 1.2011 / 1.1997
+     - 1.3 / 1.3
+     - 1.1941 / 1.1930
      - 0.1 / 0.1
    * - sf_cold
      - 50 uA
-     - 1.1818 / 1.1806
-     - 2.8 / 4.0
-     - 1.1026 / 1.0980
-     - -3.5 / -1.4
+     - 1.1823 / 1.1814
+     - 3.0 / 4.3
+     - 1.1049 / 1.1002
+     - -3.3 / -1.4
    * - sf_cold
      - 500 uA
-     - 0.0729 / -0.1488
-     - -19.1 / -18.4
-     - -0.6465 / -0.6697
-     - -19.4 / -6.6
+     - 0.0706 / -0.1488
+     - -19.0 / -18.4
+     - -0.6507 / -0.6699
+     - -19.4 / -6.7
    * - fs_hot
      - 50 uA
-     - 1.2024 / 1.2025
-     - 4.4 / 7.3
-     - 1.2016 / 1.2018
-     - 1.3 / 2.9
+     - 1.2030 / 1.2030
+     - 4.7 / 7.1
+     - 1.2021 / 1.2022
+     - 1.3 / 2.7
    * - fs_hot
      - 500 uA
-     - 1.1995 / 1.1989
-     - 1.3 / 1.2
-     - 1.1950 / 1.1939
-     - 0.1 / 0.1
+     - 1.1997 / 1.1991
+     - 1.2 / 1.2
+     - 1.1949 / 1.1938
+     - 0.0 / 0.1
 
 At 0.5 mA and slow_cold or sf_cold the pass gate's floor leaves too little
 Vsg, so the transistors have fallen out of regulation at 1.30 V already and
 the output rests on the array's saturation current. The output then moves by
 hundreds of millivolts for a few percent of current. At slow_cold the model
-places the fall within 18 mV. At sf_cold the ideal load sink drives the
-output below ground, and the model is 0.22 V off at 1.30 V and 23 mV off at
+places the fall within 17 mV. At sf_cold the ideal load sink drives the
+output below ground, and the model is 0.22 V off at 1.30 V and 19 mV off at
 1.25 V. At 50 uA and the hot corners the transistors' minimum load falls
 steeply as the rail nears dropout (its ground pin carries 70 uA with 1.6 V
-and 7.4 uA with 1.22 V at the input pin at fs_hot), which the model, with the
+and 7.4 uA with 1.22 V at the input pin at fs_hot, read on the schematic of
+this revision), which the model, with the
 leakage's slope at the operating point, does not follow. Its PSRR with the
-rail lowered is then 1.0 to 2.9 dB below the transistors'. No row judges the
+rail lowered is then up to 2.4 dB below the transistors'. No row judges the
 points with the rail lowered.
 
 The fit holds near its own corner and over the load, down to the VIN at which
 the output falls out of regulation. It carries no sequencer, current limit or
 power-down. At the other load a card is held at 1 MHz alone, and elsewhere it
-can be further off. Below 100 kHz a 500 uA card run at 50 uA is up to 11 dB
+can be further off. On the schematic of this revision (model bench with
+``--schematic``), below 100 kHz a 500 uA card run at 50 uA is up to 11 dB
 above the transistors at fs_hot, where it does not carry the OTA output's
 ceiling that the 50 uA point reaches, and up to 8 dB below them at fast_hot. A
 50 uA card run at 500 uA is up to 10 dB off between 1 and 10 MHz at fs_hot.
@@ -819,8 +819,7 @@ Long ripple spectra from 1 kHz to 100 MHz and the rectifier's ripple shapes
 are run on the model by ``make spectra`` and recorded in the document Supply
 ripple spectra of the regulator model. ``make spectra`` writes nothing when
 any card of its fit run misses one of the rows above. It fits the cards on the
-drawn blocks, so its records still come from the model and the output stage
-before the injection fingers and the gated minimum load.
+drawn blocks of this revision.
 
 9. Layout
 ---------
