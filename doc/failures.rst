@@ -405,9 +405,10 @@ Cause
 Fix
    None that holds the loop. The follower keeps its fixed 14 uA and the
    minimum load is gated by the pass current instead (failure 23). The
-   input current with no load is 157.8 uA at fs_hot and 105.2 uA at
-   fast_hot, over the project's 100 uA row, which stays open with these
-   three attempts.
+   input current with no load is 158.25 uA at fs_hot and 105.31 uA at
+   fast_hot, 1.95 V (``signoff run signoff/ldo.toml``, extracted core),
+   over the project's 100 uA row, which stays open with these three
+   attempts.
 
 23. Gated minimum load too strong for the loop
 ----------------------------------------------

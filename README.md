@@ -220,7 +220,7 @@ CI runs `bash .ci/run`, which builds the sequencer, the layouts and the model fr
 
 ## 6 Open items
 
-Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built and every row of it is met, the stretch rows included. The list holds one row of the project's own, input_current_no_load: with no load the regulator draws 158.25 uA at fs_hot and 105.31 uA at fast_hot, 1.95 V, against 100 uA, because the minimum load that keeps the lvt array's gate off VIN must exceed the array's own leakage there. Three throttles of the follower's source met the current and lost the no-load phase margin; their records are in doc/attempts and the document Design failures, section 22.
+Every row, cell and fault of the specification that is not built or not met yet is listed in signoff/pending with its reason, and CI prints that list. Every part of the specification is built and every row of it is met, the stretch rows included. The list holds one row of the project's own, input_current_no_load: with no load the regulator draws 158.25 uA at fs_hot and 105.31 uA at fast_hot, 1.95 V, against 100 uA, because the minimum load that keeps the lvt array's gate off VIN must exceed the array's own leakage there. Three throttles of the follower's source met the current and lost the no-load phase margin; the document Design failures, section 22, gives the three attempts.
 
 The blocks outside the drawn core (bias, compensation, divider, current limit, power-good, power-on reset) are simulated as schematics with estimated wire loads, and the sequencer is hardened only as far as the stock flow's routed block.
 
