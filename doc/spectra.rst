@@ -13,12 +13,12 @@ The following table gives the model's PSRR in dB at marked frequencies, and its 
 =========  ====  =====  =======  =====  ======  =========  =======  ===========  ==============
 Corner     Load  1 kHz  100 kHz  1 MHz  10 MHz  27.12 MHz  100 MHz  Dev. <1 MHz  Dev. 1-100 MHz
 =========  ====  =====  =======  =====  ======  =========  =======  ===========  ==============
-typical    50u   67.9   28.6     15.9   42.5    32.9       43.0     0.08         5.2
-typical    500u  65.9   27.1     15.0   21.0    18.8       30.4     0.08         1.4
-slow_cold  50u   64.1   25.3     14.7   41.6    32.2       42.5     0.05         9.6
-slow_cold  500u  57.2   23.2     12.8   18.4    17.3       29.3     0.07         0.8
-fast_hot   50u   53.4   35.8     22.2   30.6    23.7       34.6     0.03         2.4
-fast_hot   500u  51.2   31.4     17.8   19.5    17.9       29.2     0.04         1.0
+typical    50u   68.2   31.3     25.8   31.1    31.5       42.6     0.28         0.6
+typical    500u  65.7   29.8     28.1   16.8    17.6       30.3     0.31         0.4
+slow_cold  50u   63.6   27.1     26.5   31.0    31.0       42.2     0.27         0.4
+slow_cold  500u  55.9   24.7     23.0   19.3    16.9       29.5     0.17         0.5
+fast_hot   50u   61.4   35.2     23.7   26.5    30.3       40.7     0.48         1.6
+fast_hot   500u  52.8   32.5     28.7   18.5    18.5       30.6     0.19         0.5
 =========  ====  =====  =======  =====  ======  =========  =======  ===========  ==============
 
 .. image:: spectra.png
@@ -32,12 +32,12 @@ The full-wave shape is a rectified 13.56 MHz carrier, 100 mV peak to peak at 27.
 =========  ====  ============  =============  ============  ======  ============  =============  ============
 Corner     Load  Full in mVpp  Full out mVpp  27.12 MHz dB  ASK dB  Half in mVpp  Half out mVpp  13.56 MHz dB
 =========  ====  ============  =============  ============  ======  ============  =============  ============
-typical    50u   137.2         12.96          32.9          28.5    99.7          1.46           44.0
-typical    500u  136.2         22.72          18.7          26.9    99.7          6.83           30.1
-slow_cold  50u   137.1         15.83          32.1          25.1    99.7          1.73           41.4
-slow_cold  500u  135.6         29.22          17.2          22.8    99.4          9.40           23.7
-fast_hot   50u   136.7         10.97          23.8          35.8    99.7          4.05           35.7
-fast_hot   500u  136.2         19.74          17.9          31.3    99.6          7.79           28.2
+typical    50u   137.3         5.28           31.4          31.1    99.9          3.79           30.6
+typical    500u  137.0         14.15          17.6          29.7    101.4         18.41          15.4
+slow_cold  50u   137.2         7.37           30.9          26.9    99.9          4.14           30.3
+slow_cold  500u  136.2         18.61          16.9          24.3    101.1         18.02          16.4
+fast_hot   50u   137.3         6.04           30.4          35.0    99.9          5.03           27.7
+fast_hot   500u  137.4         12.46          18.5          32.4    101.1         15.78          16.9
 =========  ====  ============  =============  ============  ======  ============  =============  ============
 
 3 Validity
