@@ -21,7 +21,8 @@ saturation voltage of every device in the OTA's output path and of the
 follower's current source, at 50 uA and 0.5 mA and at 1.6 and 1.95 V. It
 reads device parameters by name, so it runs on the schematic only. The
 following table gives the least margin of each device over the twenty points
-of ``make margins`` on this revision.
+of ``make margins`` on the revision with the ripple injection, the gated
+minimum load and the lvt OTA cascodes.
 
 .. list-table::
    :header-rows: 1
@@ -32,28 +33,37 @@ of ``make margins`` on this revision.
      - Where
    * - MN1, MN2
      - folding sinks
-     - 78 mV
+     - 98 mV
      - sf_cold, 0.5 mA, 1.6 V
    * - MN3, MN4
      - NMOS cascodes
-     - 59 mV
+     - 40 mV
      - sf_cold, 0.5 mA, 1.6 V
    * - MP1, MP2
      - PMOS mirror
-     - 56 mV
-     - slow_cold, 50 uA, 1.6 V
+     - 17 mV
+     - fs_hot, 50 uA, 1.95 V
    * - MP3, MP4
      - PMOS cascodes
-     - 89 mV
-     - fast_hot, 50 uA, 1.95 V
+     - -78 mV
+     - fs_hot, 50 uA, 1.95 V
    * - MCS
      - follower current source
-     - 120 mV
-     - fast_hot, 50 uA, 1.95 V
+     - -6 mV
+     - fs_hot, 50 uA, 1.95 V
 
-Every device keeps the 50 mV that the design asks for. The high end holds hot
-and fast only because the leakage-tracking load in ldo_pass keeps the pass
-gate about 0.2 V below VIN at light load (Design failures, section 10).
+The 50 mV that the design asks for is no longer kept everywhere. At 50 uA
+hot and fast (fast_hot and fs_hot, both rails) the gated minimum load lets
+the pass gate rise to within about 0.25 V of VIN, the OTA output reaches its
+ceiling, and the PMOS cascode MP4 and the follower's source leave
+saturation (MP4 at 11 to -78 mV, MCS at 28 to -6 mV). The always-on leakage
+load had held the gate about 0.2 V lower there (Design failures, section
+10). The rows still hold at those points, with the regulation error at most
+0.74 % (fs_hot) and PSRR at 1 MHz at least 20.85 dB at 50 uA, but the OTA's
+gain there is low, and the model carries that ceiling (datasheet, section 8).
+At sf_cold, 0.5 mA, 1.6 V the lvt cascodes keep 40 mV (Design failures,
+section 25). The table comes from ``make margins`` on this revision
+(schematic).
 
 3. Mismatch
 -----------
