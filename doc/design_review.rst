@@ -382,7 +382,8 @@ following table lists its ten cases.
        input current reads 158.25 uA at fs_hot and 105.31 uA at fast_hot,
        1.95 V, over its 100 uA row, which stays open with three recorded
        attempts (Design failures, section 22). Output with no load 1.2001 to
-       1.2181 V.
+       1.2181 V. At 50 uA hot and fast the OTA output now reaches its
+       ceiling, with the rows still met (Corners and mismatch, section 2).
    * - U3
      - PSRR at 1 MHz 11.8 to 14.7 dB at every corner against the 18 dB
        stretch row.
