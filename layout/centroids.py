@@ -9,6 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from draw import CUTS, LAYER, METALS, PIN, TEXT
+
 # Halves in common centroid coincide up to grid rounding, and one unit out of
 # place moves a half by at least a quarter of a 1.5 um pitch. The replica is
 # a single finger, so it must hold the finger position nearest the array's
@@ -16,16 +18,10 @@ import klayout.db as db
 CENTROID_BOUND = 0.1
 REPLICA_BOUND  = 0.32
 
-# GDS layer and datatype, as in draw.py
-LAYER = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "psdm": (94, 20),
-    "nsdm": (93, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
-}
-LABELS = {"li": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)], "met2": [(69, 5), (69, 16)],
-          "met3": [(70, 5), (70, 16)], "met4": [(71, 5), (71, 16)], "met5": [(72, 5), (72, 16)]}
-STACK = ["li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+# Layers, labels and the conductor stack are draw.py's own: li up through each
+# cut to the top metal.
+STACK  = [METALS[0]] + [layer for (cut, *_), metal in zip(CUTS, METALS[1:]) for layer in (cut, metal)]
+LABELS = {metal: [TEXT[metal], PIN[metal]] for metal in METALS}
 
 
 class Missing(Exception):
