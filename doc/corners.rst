@@ -54,16 +54,16 @@ minimum load and the lvt OTA cascodes.
 
 The 50 mV that the design asks for is no longer kept everywhere. At 50 uA
 hot and fast (fast_hot and fs_hot, both rails) the gated minimum load lets
-the pass gate rise to within about 0.25 V of VIN, the OTA output reaches its
-ceiling, and the PMOS cascode MP4 and the follower's source leave
-saturation (MP4 at 11 to -78 mV, MCS at 28 to -6 mV). The always-on leakage
-load had held the gate about 0.2 V lower there (Design failures, section
-10). The rows still hold at those points, with the regulation error at most
-0.74 % (fs_hot) and PSRR at 1 MHz at least 20.85 dB at 50 uA, but the OTA's
-gain there is low, and the model carries that ceiling (datasheet, section 8).
-At sf_cold, 0.5 mA, 1.6 V the lvt cascodes keep 40 mV (Design failures,
-section 25). The table comes from ``make margins`` on this revision
-(schematic).
+the pass gate rise to within 0.12 to 0.15 V of VIN, the OTA output reaches
+its ceiling 0.2 to 0.3 V below VIN, and the PMOS cascode MP4 and the
+follower's source leave saturation (MP4 at 11 to -78 mV, MCS at 28 to
+-6 mV). The always-on leakage load was meant to hold the gate 0.2 V below
+VIN there (Design failures, section 10). The rows still hold at those
+points, with the regulation error at most 0.74 % (fs_hot) and PSRR at 1 MHz
+at least 20.85 dB at 50 uA, but the OTA's gain there is low, and the model
+carries that ceiling (datasheet, section 8). At sf_cold, 0.5 mA, 1.6 V the
+lvt cascodes keep 40 mV (Design failures, section 25). The table comes from
+``make margins`` on this revision (schematic).
 
 3. Mismatch
 -----------

@@ -21,9 +21,10 @@ XMP VOUT GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=32 ad=1.45 as=1.4
 XMR SENSE GATE VSW VSW sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * load-gated minimum load
-* At no load the pass must still carry enough current that its gate stays
-* below VIN - 0.2 V (follower and OTA margins) and the loop keeps its phase
-* margin. LK sums four off fingers of the array's own size (its leakage, which
+* At no load the pass must still carry enough current that its gate stays off
+* VIN and the loop keeps its phase margin. Hot and fast at 50 uA the gate
+* still comes within about 0.12 V of VIN, with the OTA output at its ceiling.
+* LK sums four off fingers of the array's own size (its leakage, which
 * grows hot and fast) and a 0.5 uA floor from the follower's bias mirror; XMLO
 * draws 20 times that from VOUT. XMLG, half of the current limit's replica
 * sink (REP), takes 1/64 of the pass current back out of LK, so the load
