@@ -227,6 +227,13 @@ def test_nothing_to_carry_gives_no_ceiling():
     assert conductance == 0.0
 
 
+def test_garbled_ceiling_points_fail():
+    with pytest.raises(ModelError):
+        fit_ceiling(np.array([-0.3, np.nan, -0.2]), np.full(3, 1e-9), -0.2, 1e-6)
+    with pytest.raises(ModelError):
+        fit_ceiling(np.linspace(-0.3, -0.2, 4), np.full(3, 1e-9), -0.2, 1e-6)
+
+
 #------------------------------------------------------------------------------
 # the compiled model's minimum load against its own equations
 #------------------------------------------------------------------------------

@@ -761,7 +761,9 @@ def fit_ceiling(level, drive, level_op, conductance_op):
     own conductance; with nothing to carry, its conductance is zero.
     """
     level, drive = np.asarray(level, dtype=float), np.asarray(drive, dtype=float)
-    if level.size < 3 or level.shape != drive.shape or not np.all(np.isfinite(np.concatenate([level, drive]))):
+    if level.shape != drive.shape or not np.all(np.isfinite(np.concatenate([level, drive]))):
+        raise ModelError("the ceiling's points are not finite or differ in length")
+    if level.size < 3:
         return level_op + 0.1, 0.0, 0.05
 
     def solve(ceiling, knee):
