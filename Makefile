@@ -17,7 +17,7 @@ space := $(empty) $(empty)
 # Cores for each signoff call, for example JOBS=2 on a shared machine
 JOBS_FLAG = $(if $(JOBS),-j $(JOBS))
 
-.PHONY: all cosim gds centroids model wake signoff test margins mismatch crossings spectra curves pinload flow clean
+.PHONY: all cosim gds centroids model wake signoff test margins mismatch wake-mismatch crossings spectra curves pinload flow clean
 
 all: cosim gds model
 
@@ -101,6 +101,17 @@ mismatch: cosim gds
 	  systematic=$$(sed -n "s/^reg $$corner: error_pct=\([0-9.e+-]*\).*/\1/p" build/mismatch.$$corner.log); \
 	  $(PYTHON) python/ldomeas/mismatch.py build/signoff/ldo.sim.reg/spec/reg $$corner \
 	    --systematic $$systematic || exit 1; \
+	done
+
+# Wake on a steady rail and on rail ramps with EN tied to VIN, over the
+# 30-sample mismatch run at each corner
+wake-mismatch: cosim gds
+	@mkdir -p build
+	@{ echo 'include = "signoff/ldo.toml"'; echo; cat benches/wake_mismatch.toml; } > build/wake_mismatch.toml
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim build/wake_mismatch.toml wake_mismatch porwake_mismatch --corner $$corner $(JOBS_FLAG) \
+	    > build/wake_mismatch.$$corner.log || exit 1; \
+	  grep '^row' build/wake_mismatch.$$corner.log; \
 	done
 
 # psrr, loop, step and reg where no corner of the configuration reaches

@@ -22,9 +22,11 @@ Vhalf half 0 {vdd/2}
 *------------------------------------------------------------------------------
 * reset, sequencer, regulator and load
 *------------------------------------------------------------------------------
+* The core comes first, as in the reg bench, so that a mismatch sample
+* draws the same core in both.
+Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 Xpor vin 0 por_n ldo_por
 Xseq vin 0 clk en por_n pgood en_bias en_amp ilim0 ilim1 ilim2 ready ldo_seq_cosim
-Xdut vin 0 vout vout ref en_bias en_amp ilim0 ilim1 ilim2 pgood ldo_core
 XCL  vout 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
 Rload vout 0 2.4k
 

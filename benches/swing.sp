@@ -29,12 +29,14 @@ Xbuf  vin 0 out gate ib_buf ib_ff en_amp ldo_buffer
 Xpass vin 0 gate vout sense en_amp rep ib_buf ldo_pass
 Xdiv  vsense fb 0 en_bias ldo_divider
 Xilim vin 0 sense vout clamp ilim0 ilim1 ilim2 ib_lim en_amp rep ldo_ilim
-Xpg   vin 0 ref fb ib_pg en_bias pgood ldo_pgood
+Xrdiv vin rtap 0 en_bias ldo_raildiv
+Xpg   vin 0 ref rtap ib_pg en_bias pgood ldo_pgood
 
 * the core's estimated wire loads
 Cw_out    out    vin 15f
 Cw_gate   gate   0   30f
 Cw_fb     fb     0   10f
+Cw_rtap   rtap   0   10f
 Cw_sense  sense  0   10f
 Cw_ib_ota ib_ota 0   20f
 Cw_ib_buf ib_buf 0   20f

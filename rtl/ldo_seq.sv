@@ -116,7 +116,7 @@ module ldo_seq #(
       end
 
       // A slow rail can leave the output in dropout when the count runs
-      // out, so READY also waits for the power-good. The count holds there.
+      // out, so READY also waits for the rail's power-good. The count holds.
       SETTLE: begin
         ilim_next = ILIM_TOP;
         if (count >= COUNT_WIDTH'(SETTLE_CYCLES - 1)) begin

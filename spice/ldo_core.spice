@@ -21,13 +21,17 @@ Xdiv  VSENSE FB VSS EN_BIAS ldo_divider
 * current limit
 Xilim VIN VSS SENSE VOUT OUT ILIM0 ILIM1 ILIM2 IB_LIM EN_AMP REP ldo_ilim
 
-* power-good for READY
-Xpg   VIN VSS VREF FB IB_PG EN_BIAS PGOOD ldo_pgood
+* rail monitor for READY
+* The comparator watches the rail, not FB, so that an offset of the loop
+* cannot hold READY low.
+Xrdiv VIN RTAP VSS EN_BIAS ldo_raildiv
+Xpg   VIN VSS VREF RTAP IB_PG EN_BIAS PGOOD ldo_pgood
 
 * estimated wire loads
 Cw_out    OUT    VIN 15f
 Cw_gate   GATE   VSS 30f
 Cw_fb     FB     VSS 10f
+Cw_rtap   RTAP   VSS 10f
 Cw_sense  SENSE  VSS 10f
 Cw_ib_ota IB_OTA VSS 20f
 Cw_ib_buf IB_BUF VSS 20f

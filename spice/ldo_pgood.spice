@@ -1,10 +1,10 @@
 *------------------------------------------------------------------------------
-* ldo_pgood.spice : power-good comparator on FB against VREF
+* ldo_pgood.spice : power-good comparator against VREF
 *------------------------------------------------------------------------------
-* PGOOD rises when FB comes within about 9 mV (1.5 %) of VREF, and falls
+* PGOOD rises when IN comes within about 9 mV (1.5 %) of VREF, and falls
 * about 7 mV lower. The offset is built into the pair's width ratio, so it
 * is n UT ln(k) and grows with temperature.
-.subckt ldo_pgood VIN VSS VREF FB IB EN PGOOD
+.subckt ldo_pgood VIN VSS VREF IN IB EN PGOOD
 
 * enable inverter
 XMIP ENB EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -17,7 +17,7 @@ XMBO IB  EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * tail, 1 uA
 XMT  TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, reference fingers 16 % wider than those on FB
+* input pair, reference fingers 16 % wider than those on IN
 * Near weak inversion at 1 uA, so the width ratio sets the trip 8.5 to
 * 11 mV below VREF. The pair is wide for a 0.3 % sigma of trip, because
 * lvt matches poorly. Its well is tied to TAIL, as in the OTA.
@@ -25,10 +25,10 @@ XMR1 DR VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 p
 XMR2 DR VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMR3 DR VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMR4 DR VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18
-XMF1 X  FB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMF2 X  FB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMF3 X  FB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMF4 X  FB   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF1 X  IN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF2 X  IN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF3 X  IN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMF4 X  IN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hysteresis finger, joins the reference side while PGOOD is high
 XMH  H  VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
