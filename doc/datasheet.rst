@@ -407,9 +407,12 @@ Overload
    always-on minimum load took from the same limited current.
    It cannot be lower, because with the output in regulation the limit is
    lowest at sf_cold and must stay above the 0.5 mA load there with
-   mismatch. After a 100 ohm overload of 20 us is released, the
-   release clamp holds the output's slew near 1 V/us, so the output returns
-   without overshoot above 1.3 V (overload_release row). While the clamp acts
+   mismatch. After a 100 ohm overload of 20 us is released by removing its
+   conductance over 100 ns, the release clamp holds the output's slew near
+   1 V/us, so the output returns without overshoot above 1.3 V
+   (overload_release row). An overload opened faster than that, or released
+   more slowly than the clamp's 1 V/us threshold, lifts the output above
+   1.3 V. While the clamp acts
    the output rises in small steps, about 0.1 V at some 15 MHz, which also
    show during wake-up and end before READY. A load that falls from 0.5 mA to
    50 uA within 1 us lifts the output by 94 mV (fs_hot) to 137 mV (typical),
@@ -424,6 +427,12 @@ Slow rails
    (por_ready_settled row). The sequencer then runs below the rail of
    its Liberty corners, where its timing was not checked, with nearly a
    whole period of setup slack at 1.6 V.
+
+Rail dropouts
+   With EN tied to VIN, a rail that collapses and returns while the power-on
+   reset's delay node still holds its charge is not reset, so the sequencer
+   starts from its flops' power-up states. EN must be driven low through such
+   a dropout.
 
 Power-good offset
    The power-good trip is built into its input pair's width ratio. Over 30

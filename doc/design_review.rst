@@ -462,3 +462,25 @@ following table lists its ten cases.
        Stated in the datasheet.
      - step bench release case: 136.9 mV at worst (typical, 1.6 V), 94 to
        109 mV hot.
+
+7. Cases found after sign-off
+-----------------------------
+
+The following table lists the cases found in the signed-off design since the
+review of the completed specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 12 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, with its figure
+   * - V2
+     - The overload-release and power-on-reset claims held only for a
+       100 ns release and a rail rising from zero.
+     - claims overstated
+     - Conditions stated. EN must be low through a rail dropout.
+     - overload bench, 1.2941 V; porwake bench.

@@ -6,8 +6,9 @@
 * delay capacitor and its charging path
 * A long PMOS charges 1 pF from the rail, so POR_N stays low for some
 * microseconds after the rail rises. When the rail collapses, the same device
-* and its drain junction discharge the node to within a threshold of ground,
-* which re-arms the reset.
+* and its drain junction discharge the node only to about a threshold above
+* ground, and then only by leakage, so a rail that returns before then does
+* not re-arm the reset.
 XMCH DLY VSS VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCD  DLY VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

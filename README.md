@@ -43,7 +43,7 @@ Each analog block is one hand-written SPICE subcircuit in spice/, and ldo_core w
 | ldo_core | wiring of the analog blocks above, with the VSENSE Kelvin pin | VIN VSS VOUT VSENSE VREF EN_BIAS EN_AMP ILIM0 ILIM1 ILIM2 PGOOD |
 | ldo_seq | wake-up sequencer in SystemVerilog | clk en por_n pgood en_bias en_amp ilim[2:0] ready |
 
-The ports differ from the architecture plan in five places. ldo_buffer has IBF, the bias of its ripple-injection fingers' own diode. ldo_pass has a VSS pin for the inverter that drives its disconnect switch and for its leakage-tracking load, and REP and IBB for that load's gate and floor, with ldo_ilim's replica node brought out as NREP. ldo_por is a block of its own, and ldo_seq has a por_n input, so that a rail rising with EN already high clears the sequencer just as EN low does. ldo_pgood is a block of its own, ldo_bias has a fourth sink for it and a fifth for the follower's ripple injection, and ldo_core and ldo_seq carry its PGOOD output, because READY waits for the output to come within its band on a slow rail.
+The ports differ from the architecture plan in five places. ldo_buffer has IBF, the bias of its ripple-injection fingers' own diode. ldo_pass has a VSS pin for the inverter that drives its disconnect switch and for its leakage-tracking load, and REP and IBB for that load's gate and floor, with ldo_ilim's replica node brought out as NREP. ldo_por is a block of its own, and ldo_seq has a por_n input, so that a rail rising from zero with EN already high clears the sequencer just as EN low does. ldo_pgood is a block of its own, ldo_bias has a fourth sink for it and a fifth for the follower's ripple injection, and ldo_core and ldo_seq carry its PGOOD output, because READY waits for the output to come within its band on a slow rail.
 
 ## 3 Results
 
@@ -117,7 +117,7 @@ The following table gives the worst value of each row over the corners and condi
 | flow_slew_slow | at least 0 ns | 0.368 ns | slow Liberty | flow |
 | flow_capacitance_slow | at least 0 pF | 0.0079 pF | slow Liberty | flow |
 | flow_port_delay_cells | 0 cells | 0 | one run | flow |
-| overload_release | at most 1.3 V | 1.2941 V | fs_hot, 50 uA | extracted |
+| overload_release | at most 1.3 V | 1.2941 V | fs_hot, 50 uA, 100 ohm removed over 100 ns | extracted |
 
 The rows from model_agreement_1m_to_10m on are the project's own: the model's agreement and fit, the ground and input current at every corner, the output and phase margin below the specified load, the gated load's own loop, a 50 mV ripple at 1 MHz against the AC figure, the stability of the current-limit loop, the pass array's gm ro, a wake with EN tied to VIN as the rail rises in 5 us to 1 ms, the power-good comparator's trip, the d_cosim wrapper's bit order, the hardened sequencer's electrical limits and the output's peak after an overload is released. The swing bench reads gate_headroom where the specification means it: the pass gate when the OTA output is at its lowest point with at least half of the OTA's peak incremental gain, with the current-limit clamp held off by its own source. At sf_cold, outside that row's corner, it reads 0.846 V.
 
