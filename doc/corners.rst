@@ -129,6 +129,56 @@ output near its ceiling at 50 uA and 1.95 V. The first circuit had a sigma of
 five times larger in area, the folding sinks three times, and each matched
 finger draws its own mismatch.
 
+``make wake-mismatch`` runs the whole-macro wake over the same 30 samples at
+each corner, on a steady rail (EN rising 2.3 us after the start) and with EN
+tied to VIN while the rail ramps in 5, 50 and 200 us. ldo_core is placed
+first in both decks, so each sample draws the reg bench's core. The
+following table gives the results of that command on the revision whose
+power-good comparator watches the rail, with the drawn blocks extracted.
+The error is the output's distance from its final value when READY rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - READY after EN, steady rail
+     - Worst error, steady rail
+     - Worst error, ramps
+     - Rail when READY rises, 200 us ramp
+   * - typical
+     - 15.20 us
+     - 0.015 %
+     - 0.085 %
+     - 1.541 to 1.568 V
+   * - slow_cold
+     - 15.20 us
+     - 0.043 %
+     - 0.086 %
+     - 1.537 to 1.561 V
+   * - fast_hot
+     - 15.20 us
+     - 0.004 %
+     - 0.188 %
+     - 1.544 to 1.563 V
+   * - sf_cold
+     - 15.20 us
+     - 0.057 %
+     - 0.071 %
+     - 1.537 to 1.561 V
+   * - fs_hot
+     - 15.20 us
+     - 0.003 %
+     - 0.188 %
+     - 1.534 to 1.563 V
+
+Every sample raised READY at every corner, with outputs from 1.1855 to
+1.2121 V. The 1 ms ramp takes about 6.5 minutes a sample, so it ran over the
+samples at sf_cold alone (``signoff sim build/wake_mismatch.toml
+porwake_mismatch --corner sf_cold --at tramp=1m`` after ``make
+wake-mismatch``): READY rose at 1.518 to 1.543 V of rail, at most 0.231 %
+from the final output. The 1 ms ramp was not run over the samples at the
+other four corners.
+
 4. Corner crossings
 -------------------
 
@@ -230,17 +280,18 @@ from the circuit and not isolated by a run of its own.
 
 The aims of this revision are a PSRR at 1 MHz of at least 20 dB, a phase
 margin of at least 55 degrees and an undershoot of at most 120 mV at every
-corner and crossing. On the schematic the least phase margin is 56.28
-degrees (slow_cold, 0.5 mA, 1.95 V, ``signoff sim --schematic``), after the
-OTA's cascodes became lvt (54.78 degrees before, Design failures, section
-25). With the three blocks extracted it reads 54.14 degrees at sf_cold,
-0.5 mA, 1.95 V (``signoff sim signoff/ldo.toml loop``), so the drawn core
-costs about 2 degrees there, as it did on the earlier revision (56.0
-against 53.21 degrees), mostly from the wiring of the pass array's switched
-supply and its gate rather than from OUT, whose wiring extracts at 4.23 fF
-in ldo_ota and 2.18 fF in ldo_buffer. PSRR at 1 MHz reads 20.06 dB at worst
-at the corners and the undershoot 109.4 mV, both within their aims. The
-power-good comparator's input pair on FB cost 0.7 degrees of phase margin
-when it was added (53.97 against 53.33 degrees at sf_cold, 0.5 mA, 1.95 V,
-loop bench with its FB input moved to a source of its own, on that
-revision).
+corner and crossing. With the three blocks extracted the least phase margin
+is 54.75 degrees (sf_cold, 0.5 mA, 1.95 V), PSRR at 1 MHz 20.16 dB and the
+undershoot 107.5 mV (``signoff run signoff/ldo.toml`` on this revision), so
+only the phase margin misses its aim. On the revision before, whose
+power-good pair still loaded FB, the same run read 54.14 degrees. That pair
+cost about 0.6 degrees when it was added (53.97 against 53.33 degrees at
+sf_cold, 0.5 mA, 1.95 V, loop bench with its FB input moved to a source of
+its own), and the comparator now watches the rail. On that earlier revision
+the least phase margin on the schematic was 56.28 degrees (slow_cold,
+0.5 mA, 1.95 V, ``signoff sim --schematic``), after the OTA's cascodes
+became lvt (54.78 degrees before, Design failures, section 25), so the
+drawn core costs about 2 degrees there, mostly from the wiring of the pass
+array's switched supply and its gate rather than from OUT, whose wiring
+extracts at 4.23 fF in ldo_ota and 2.18 fF in ldo_buffer. The schematic
+was not rerun on this revision.

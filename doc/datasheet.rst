@@ -31,9 +31,10 @@ pass block keeps the lvt array's gate below VIN when it leaks hot and fast,
 and is switched off by the pass current as the real load rises. A beta
 multiplier biases every block. A replica finger of the pass array feeds a current limit
 stepped in three bits for soft start, and a release clamp holds the output's
-slew when an overload ends. A power-good comparator on the feedback node and a
-SystemVerilog sequencer on the 1 MHz clock bring the regulator up in order and
-raise READY once the output is within its band.
+slew when an overload ends. A SystemVerilog sequencer on the 1 MHz clock
+brings the regulator up in order and raises READY at the end of the soft
+start, once a power-good comparator on the rail reports it high enough to
+regulate.
 
 2. Pins
 -------
@@ -72,9 +73,10 @@ The following table lists the macro's pins.
      - 1 MHz clock of the sequencer, on the VIN domain
    * - READY
      - digital output
-     - high once the wake sequence has ended and the output is within
-       1.4 to 1.8 % of its set value; low in power-down; at most 50 fF of
-       load
+     - high once the wake sequence has ended with the rail above the
+       power-good trip (about 1.52 V), 15.2 us after EN on a steady rail;
+       the output is then within 0.25 % of its final value at 0.5 mA; stays
+       high until EN falls; low in power-down; at most 50 fF of load
 
 Inside the macro the sequencer drives EN_BIAS, EN_AMP and ILIM<2:0> of the
 analog core, the power-on reset drives POR_N, and the power-good comparator
@@ -187,8 +189,9 @@ nothing.
 .. include:: datasheet_table.rst
 
 Every row is met except the project's input_current_no_load, which reads
-105.3 uA at fast_hot and 158.2 uA at fs_hot, 1.95 V, against its 100 uA and
-stays open after three recorded attempts (section 7). Both stretch rows are
+106.8 uA at fast_hot and 159.8 uA at fs_hot, 1.95 V, and 137.5 uA at fs_hot,
+1.6 V, against its 100 uA and stays open after three recorded attempts
+(section 7). Both stretch rows are
 met.
 
 The following figures are printed by the same benches, and no row judges
@@ -203,14 +206,14 @@ curves``.
    * - Figure
      - Value
      - Bench
-   * - Power-good trip below VREF, FB rising
-     - 1.42 % (sf_cold) to 1.80 % (fs_hot)
+   * - Power-good trip below VREF, input rising
+     - 1.35 % (sf_cold) to 1.70 % (fs_hot)
      - pgood
-   * - Power-good release below VREF, FB falling
-     - 2.61 % (slow_cold) to 3.09 % (fs_hot)
+   * - Power-good release below VREF, input falling
+     - 2.69 % (sf_cold) to 3.17 % (fs_hot)
      - pgood
-   * - Power-good hysteresis at FB
-     - 6.9 to 8.4 mV
+   * - Power-good hysteresis at the input
+     - 8.0 to 8.9 mV
      - pgood
    * - Top limit during a 100 ohm overload, into the load
      - 1.23 mA (sf_cold) to 2.20 mA (fs_hot)
@@ -219,24 +222,24 @@ curves``.
      - 0.98 V (fast_hot) to 1.14 V (sf_cold)
      - porwake
    * - Rail when READY rises, 1 ms ramp
-     - 1.25 V (fast_hot) to 1.47 V (sf_cold)
+     - 1.52 V (fs_hot) to 1.53 V (sf_cold)
      - porwake
    * - Ground current at 50 uA, 85 C, fs_hot
-     - 149 uA
+     - 151 uA
      - iq_curve
    * - Output rise on a load release, 0.5 mA to 50 uA in 1 us
-     - 94 mV (fs_hot) to 137 mV (typical)
+     - 94 mV (fs_hot) to 136 mV (typical)
      - step
    * - Output excursion for a step from no load to 0.5 mA and back in 1 us
-     - 199 to 217 mV cold and at typical, 103 to 143 mV hot
+     - 194 to 215 mV cold and at typical, 101 to 142 mV hot
      - lightstep
 
 The power-on reset's own supply current is 33 pA, as measured by the review
 of the first circuit on the same block, so it takes no share of the ground
-current or of the power-down current. The power-good comparator and the
-release clamp run only while EN_BIAS is high. Together they raised the
-ground current at typical from 55.5 to 57.9 uA, which the ground-current row
-includes.
+current or of the power-down current. The power-good comparator, its rail
+divider and the release clamp run only while EN_BIAS is high. The comparator
+and the clamp raised the ground current at typical from 55.5 to 57.9 uA, and
+the rail divider adds about 1.2 uA, which the ground-current row includes.
 
 5. Typical curves
 -----------------
@@ -248,7 +251,7 @@ unless a curve sweeps the rail.
 
 Supply rejection is referred to the VIN pin, at both loads and at both ends of
 the rail, at typical and at the two corners that skew the lvt PMOS (sf_cold
-and fs_hot), each at both rails. PSRR at 1 MHz is 20.35 dB at worst there
+and fs_hot), each at both rails. PSRR at 1 MHz is 20.45 dB at worst there
 (fs_hot, 0.5 mA, 1.6 V). From 100 kHz to a few MHz the ripple injection
 holds the curves near 20 to 30 dB, where the pass array's own output
 resistance used to let them fall to 12 dB. The sharp peaks near 7 to 10 MHz
@@ -258,16 +261,16 @@ at 1.6 V are nulls of the output's response and give no margin.
    :width: 90%
 
 The loop gain is measured by Tian's method at typical, 1.8 V. The phase margin
-is 68.9 degrees at 50 uA (crossover 1.50 MHz) and 59.3 degrees at 0.5 mA
-(crossover 6.23 MHz).
+is 70.3 degrees at 50 uA (crossover 1.54 MHz) and 59.9 degrees at 0.5 mA
+(crossover 6.46 MHz).
 
 .. image:: curves/loop.png
    :width: 90%
 
 The load steps from 50 uA to 0.5 mA and back with 1 us edges. The undershoot
-is 108.2 mV at typical, 107.0 mV at slow_cold and 80.9 mV at fast_hot. On the
-way back the output overshoots by 135.4 mV at typical, 135.9 mV at slow_cold
-and 100.8 mV at fast_hot, to about 1.335 V at worst.
+is 106.3 mV at typical, 105.5 mV at slow_cold and 78.3 mV at fast_hot. On the
+way back the output overshoots by 134.1 mV at typical, 134.6 mV at slow_cold
+and 100.1 mV at fast_hot, to about 1.335 V at worst.
 
 .. image:: curves/step.png
    :width: 90%
@@ -285,9 +288,9 @@ output held at 0 V. It is 0.975 uA at 85 C and 3.2 nA at -20 C.
 
 The ground current (input current less load) is taken against load at -20,
 27 and 85 C, at typical and at fs_hot, where the lvt pass array leaks most.
-At 0.5 mA it is 63.0 uA at typical and 79.9 uA at fs_hot at 85 C, because
-the minimum load is then off. At 85 C on fs it is 158.2 uA with no load and
-149.6 uA at 50 uA: there the minimum load stays on up to about 0.3 mA.
+At 0.5 mA it is 64.2 uA at typical and 81.4 uA at fs_hot at 85 C, because
+the minimum load is then off. At 85 C on fs it is 159.8 uA with no load and
+151.1 uA at 50 uA: there the minimum load stays on up to about 0.3 mA.
 
 .. image:: curves/ground_current.png
    :width: 90%
@@ -334,11 +337,12 @@ with or without the clock. The following table gives the sequence.
    * - DONE
      - READY
      - until EN falls
-     - 15.2 us after EN with PGOOD already high
+     - 15.2 us after EN with the rail already above the power-good trip
 
-PGOOD is asynchronous to the clock and passes its own two-flop synchroniser.
-READY rises 2 to 3 us after PGOOD when PGOOD comes late, and stays high if
-PGOOD falls after DONE. The sequencer's self-checking testbench in Icarus
+PGOOD rises when the rail reaches about 1.52 V, where the loop regulates at
+0.5 mA at every corner. It is asynchronous to the clock and passes its own
+two-flop synchroniser. READY rises 2 to 3 us after PGOOD when the rail comes
+up late, and stays high if PGOOD falls after DONE. The sequencer's self-checking testbench in Icarus
 compares it cycle by cycle with a reference model written in the bench, and a
 second run starting without any initial value checks that no output bit is
 unknown after reset (seq bench). A third run drives the d_cosim wrapper
@@ -361,12 +365,12 @@ route, as the following table gives.
      - Load
      - Route estimate
    * - EN_BIAS
-     - 20.8 fF
-     - 61 fF
-     - 200 um to ldo_bias, ldo_divider and ldo_pgood
+     - 26.9 fF
+     - 71 fF
+     - 220 um to ldo_bias, ldo_divider, ldo_pgood and ldo_raildiv
    * - EN_AMP
-     - 60.2 fF
-     - 111 fF
+     - 56.2 fF
+     - 107 fF
      - 250 um to ldo_ota, ldo_buffer, ldo_pass and ldo_ilim
    * - ILIM0 to ILIM2
      - 1.2 fF
@@ -379,7 +383,7 @@ route, as the following table gives.
 
 The gate figures are the greatest of the five corners of the pinload bench
 (extracted core), and the route is taken at 0.2 fF/um. On this revision
-(``signoff sim signoff/ldo.toml flow``) the worst max-slew slack is 0.368 ns
+(``signoff sim signoff/ldo.toml flow``) the worst max-slew slack is 0.407 ns
 at the slow corner, and no delay cell lies between EN, POR_N or PGOOD and
 their synchronisers or drives an output.
 
@@ -394,11 +398,11 @@ Light load
    current switches it off through half of the current limit's replica sink
    as the load rises, so it draws nothing at 0.5 mA. At 85 C on the fs
    process it stays on up to about 0.3 mA, and the input current with no
-   load is 158 uA at 1.95 V, over the project's 100 uA aim. The phase margin
-   with no load is at least 47.6 degrees (phase_margin_light_load row), and
+   load is 160 uA at 1.95 V, over the project's 100 uA aim. The phase margin
+   with no load is at least 48.9 degrees (phase_margin_light_load row), and
    a 10 uA step from and to no load settles without ringing (lightstep
    bench). A step from no load to 0.5 mA in 1 us moves the output by up to
-   217 mV cold, about twice the specified step's undershoot.
+   215 mV cold, about twice the specified step's undershoot.
 
 Overload
    The current limit's top code holds the output current at 1.23 to 2.20 mA
@@ -412,19 +416,22 @@ Overload
    1 V/us, so the output returns without overshoot above 1.3 V
    (overload_release row). An overload opened faster than that, or released
    more slowly than the clamp's 1 V/us threshold, lifts the output above
-   1.3 V. While the clamp acts
-   the output rises in small steps, about 0.1 V at some 15 MHz, which also
-   show during wake-up and end before READY. A load that falls from 0.5 mA to
-   50 uA within 1 us lifts the output by 94 mV (fs_hot) to 137 mV (typical),
-   slower than the clamp's threshold, and no row judges that edge. The
-   output-stage changes of this revision leave it where it was.
+   1.3 V. While the clamp acts the output rises in small steps, about 0.1 V
+   at some 15 MHz, which also show during wake-up and end before READY. A
+   load that falls from 0.5 mA to 50 uA within 1 us lifts the output by
+   94 mV (fs_hot) to 136 mV (typical), slower than the clamp's threshold, and
+   no row judges that edge.
 
 Slow rails
    The power-on reset is a delay on VIN, so a rail that rises over a
    millisecond releases the sequencer at 0.98 to 1.14 V of rail. READY then
-   waits in SETTLE for the power-good comparator, and rises with the output
-   within 1.24 % of its final value for ramps of 5 us to 1 ms at every corner
-   (por_ready_settled row). The sequencer then runs below the rail of
+   waits in SETTLE until the power-good comparator reports the rail at about
+   1.52 V, and rises with the output within 0.18 % of its final value for
+   ramps of 5 us to 1 ms at every corner (por_ready_settled row). Over the
+   30-sample mismatch run it is within 0.19 % for ramps of 5 to 200 us at
+   every corner and within 0.23 % for the 1 ms ramp at sf_cold, the only
+   corner where that ramp ran over the samples (document Corners and
+   mismatch, section 3). The sequencer then runs below the rail of
    its Liberty corners, where its timing was not checked, with nearly a
    whole period of setup slack at 1.6 V.
 
@@ -434,11 +441,13 @@ Rail dropouts
    starts from its flops' power-up states. EN must be driven low through such
    a dropout.
 
-Power-good offset
-   The power-good trip is built into its input pair's width ratio. Over 30
-   fixed-seed mismatch samples at typical its sigma is 0.29 % of VREF. A
-   part whose loop offset lies further below VREF than its trip would hold
-   READY low.
+Power-good trip
+   The power-good trip is built into its input pair's width ratio, and the
+   rail divider scales it to about 1.52 V of rail. Over 30 fixed-seed
+   mismatch samples at typical it lies 0.77 to 2.07 % below VREF, with a
+   sigma of 0.30 %, which is 1.51 to 1.53 V of rail and about 4.5 mV of rail
+   a sigma. The loop's own offset does not enter it. A rail that stays
+   below the trip, under the specified range, holds READY low.
 
 8. Model
 --------
@@ -640,10 +649,10 @@ The following table gives the agreement figures of
 ``signoff run signoff/ldo.toml`` on this revision, with ldo_ota, ldo_buffer
 and ldo_pass extracted. PSRR is in dB at 1 MHz, and the distances are in dB.
 Every row of the model bench was met at every point. The largest residuals
-of the fit were 8.90 % (OTA supply, sf_cold, 50 uA), 4.20 % (pass load,
-fs_hot, 50 uA), 4.65 % (second load, typical, 50 uA), 7.84 % (dropout,
+of the fit were 11.59 % (OTA supply, fs_hot, 500 uA), 4.23 % (pass load,
+fs_hot, 50 uA), 3.82 % (second load, fast_hot, 50 uA), 7.38 % (dropout,
 fs_hot, 500 uA), 0.133 % (switch, fs_hot, 500 uA), 3.47 % (VIN-only current,
-fast_hot, 50 uA) and 9.01 % (OTA knee, sf_cold, 500 uA).
+fast_hot, 50 uA) and 9.00 % (OTA knee, sf_cold, 500 uA).
 
 .. list-table::
    :header-rows: 1
@@ -658,74 +667,74 @@ fast_hot, 50 uA) and 9.01 % (OTA knee, sf_cold, 500 uA).
      - Other load
    * - typical
      - 50 uA
-     - 25.80
-     - 25.52
-     - 0.283
-     - 0.28
-     - 0.00
+     - 26.50
+     - 26.28
+     - 0.215
+     - 0.29
+     - 0.10
    * - typical
      - 500 uA
-     - 28.14
-     - 27.98
-     - 0.164
-     - 0.38
-     - 0.72
-   * - slow_cold
-     - 50 uA
-     - 26.54
-     - 26.28
-     - 0.258
-     - 0.34
-     - 1.82
-   * - slow_cold
-     - 500 uA
-     - 22.98
-     - 23.00
-     - 0.018
-     - 0.50
-     - 0.00
-   * - fast_hot
-     - 50 uA
-     - 23.73
-     - 23.85
-     - 0.120
-     - 1.61
-     - 2.03
-   * - fast_hot
-     - 500 uA
-     - 28.73
-     - 28.58
-     - 0.144
+     - 28.87
+     - 28.74
+     - 0.130
      - 0.48
-     - 2.02
-   * - sf_cold
+     - 0.69
+   * - slow_cold
      - 50 uA
-     - 26.59
-     - 26.33
-     - 0.263
+     - 27.50
+     - 27.29
+     - 0.214
      - 0.35
-     - 1.62
+     - 1.94
+   * - slow_cold
+     - 500 uA
+     - 23.22
+     - 23.28
+     - 0.061
+     - 0.72
+     - 0.02
+   * - fast_hot
+     - 50 uA
+     - 24.13
+     - 24.36
+     - 0.230
+     - 1.68
+     - 1.90
+   * - fast_hot
+     - 500 uA
+     - 29.40
+     - 29.29
+     - 0.109
+     - 0.58
+     - 2.10
+   * - sf_cold
+     - 50 uA
+     - 27.41
+     - 27.20
+     - 0.208
+     - 0.41
+     - 1.59
    * - sf_cold
      - 500 uA
-     - 21.62
-     - 21.62
-     - 0.001
-     - 2.22
-     - 0.34
+     - 21.76
+     - 21.82
+     - 0.054
+     - 0.50
+     - 0.23
    * - fs_hot
      - 50 uA
-     - 20.87
-     - 20.85
-     - 0.019
-     - 1.15
-     - 0.54
+     - 21.16
+     - 21.25
+     - 0.093
+     - 1.18
+     - 0.42
    * - fs_hot
      - 500 uA
-     - 27.32
-     - 27.02
-     - 0.300
+     - 27.92
+     - 27.67
+     - 0.256
      - 0.38
-     - 0.56
+     - 0.37
 
 The following table gives the output in V and PSRR at 1 MHz in dB of the
 same run with the rail lowered until the input pin reads 1.30 V and 1.25 V,
@@ -744,62 +753,62 @@ model first and transistors second.
    * - typical
      - 50 uA
      - 1.2012 / 1.2015
-     - 9.4 / 8.8
+     - 9.2 / 8.9
      - 1.2012 / 1.2032
-     - 3.0 / 2.8
+     - 3.0 / 2.9
    * - typical
      - 500 uA
      - 1.1994 / 1.1987
      - 1.4 / 1.4
      - 1.1696 / 1.1670
-     - -0.4 / -0.3
+     - -0.3 / -0.3
    * - slow_cold
      - 50 uA
      - 1.1999 / 1.2020
      - 9.5 / 10.1
      - 1.1945 / 1.1946
-     - 2.7 / 2.3
+     - 2.8 / 2.3
    * - slow_cold
      - 500 uA
      - 0.9558 / 0.9385
-     - -12.2 / -12.4
-     - 0.4166 / 0.4049
-     - -19.1 / -17.1
+     - -12.1 / -12.2
+     - 0.4076 / 0.4049
+     - -19.2 / -17.1
    * - fast_hot
      - 50 uA
      - 1.2023 / 1.2020
-     - 6.9 / 8.2
+     - 6.6 / 8.4
      - 1.2023 / 1.2021
      - 1.9 / 2.9
    * - fast_hot
      - 500 uA
      - 1.2011 / 1.1997
      - 1.3 / 1.3
-     - 1.1941 / 1.1930
+     - 1.1942 / 1.1930
      - 0.1 / 0.1
    * - sf_cold
      - 50 uA
-     - 1.1823 / 1.1814
-     - 3.0 / 4.3
-     - 1.1049 / 1.1002
+     - 1.1820 / 1.1814
+     - 3.0 / 4.2
+     - 1.1042 / 1.1002
      - -3.3 / -1.4
    * - sf_cold
      - 500 uA
-     - 0.0706 / -0.1488
-     - -19.0 / -18.4
-     - -0.6507 / -0.6699
-     - -19.4 / -6.7
+     - -0.0104 / -0.1488
+     - -19.5 / -18.4
+     - -0.8096 / -0.6699
+     - -20.2 / -6.7
    * - fs_hot
      - 50 uA
      - 1.2030 / 1.2030
-     - 4.7 / 7.1
+     - 4.6 / 7.2
      - 1.2021 / 1.2022
-     - 1.3 / 2.7
+     - 1.3 / 2.8
    * - fs_hot
      - 500 uA
      - 1.1997 / 1.1991
      - 1.2 / 1.2
-     - 1.1949 / 1.1938
+     - 1.1950 / 1.1938
      - 0.0 / 0.1
 
 At 0.5 mA and slow_cold or sf_cold the pass gate's floor leaves too little
@@ -807,20 +816,21 @@ Vsg, so the transistors have fallen out of regulation at 1.30 V already and
 the output rests on the array's saturation current. The output then moves by
 hundreds of millivolts for a few percent of current. At slow_cold the model
 places the fall within 17 mV. At sf_cold the ideal load sink drives the
-output below ground, and the model is 0.22 V off at 1.30 V and 19 mV off at
+output below ground, and the model is 0.14 V off at both 1.30 V and
 1.25 V. At 50 uA and the hot corners the transistors' minimum load falls
 steeply as the rail nears dropout (its ground pin carries 70 uA with 1.6 V
 and 7.4 uA with 1.22 V at the input pin at fs_hot, read on the schematic of
-this revision), which the model, with the
+an earlier revision with the same output stage), which the model, with the
 leakage's slope at the operating point, does not follow. Its PSRR with the
-rail lowered is then up to 2.4 dB below the transistors'. No row judges the
+rail lowered is then up to 2.6 dB below the transistors'. No row judges the
 points with the rail lowered.
 
 The fit holds near its own corner and over the load, down to the VIN at which
 the output falls out of regulation. It carries no sequencer, current limit or
 power-down. At the other load a card is held at 1 MHz alone, and elsewhere it
-can be further off. On the schematic of this revision (model bench with
-``--schematic``), below 100 kHz a 500 uA card run at 50 uA is up to 11 dB
+can be further off. On the schematic of the revision before the power-good
+comparator moved from FB to the rail (model bench with ``--schematic``, not
+rerun since), below 100 kHz a 500 uA card run at 50 uA is up to 11 dB
 above the transistors at fs_hot, where it does not carry the OTA output's
 ceiling that the 50 uA point reaches, and up to 8 dB below them at fast_hot. A
 50 uA card run at 500 uA is up to 10 dB off between 1 and 10 MHz at fs_hot.
@@ -869,6 +879,6 @@ GDS and prints their centroid offsets. Every offset of the drawn core is
 0.000 um, and a pair drawn AABB, planted by the test suite, reads 10.28 um
 and fails.
 
-The bias, compensation, divider, current limit, power-good, power-on reset and
-the sequencer are not drawn yet. Their figures in section 4 come from their
+The bias, compensation, divider, current limit, power-good, rail divider,
+power-on reset and the sequencer are not drawn yet. Their figures in section 4 come from their
 schematics with estimated wire loads.

@@ -478,6 +478,12 @@ review of the completed specification.
      - Severity
      - Fix or reason for none
      - Covered by, with its figure
+   * - V1
+     - Sample 24's loop settles FB below its power-good trip, so READY
+       never rises.
+     - fails ready_time over mismatch
+     - Power-good watches the rail through a 7/18 divider.
+     - wake_mismatch rows: READY at 15.20 us, 0.057 % at worst.
    * - V2
      - The overload-release and power-on-reset claims held only for a
        100 ns release and a rail rising from zero.

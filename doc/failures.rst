@@ -471,3 +471,40 @@ Fix
    and at most 0.035 % elsewhere, and the model bench then met every row at
    every corner and load (``signoff sim signoff/ldo.toml model``, extracted
    core).
+
+28. READY held low by the loop's offset in a mismatch sample
+------------------------------------------------------------
+
+Over the 30 fixed-seed mismatch samples of the whole-macro wake, with
+ldo_core placed first so that each sample draws the reg bench's core,
+READY never rose at sample 24 at typical and sf_cold, whose output had
+settled at 1.1866 and 1.1855 V, and rose 21.2 us after EN at sf_cold,
+sample 17 (``signoff sim signoff/ldo.toml wake_mismatch --corner
+typical,sf_cold``, extracted core). Every other sample raised READY at
+15.2 us.
+
+Cause
+   READY waited in SETTLE for the power-good comparator, which compared FB
+   with the VREF that the loop regulates to. The loop's own FB error has a
+   sigma of about 0.5 % of VREF over the samples, and the comparator's trip
+   lay 1.42 to 1.80 % below VREF with a sigma of 0.29 %, so the two were
+   only about 2.5 sigma apart. Where the loop settled FB below a sample's
+   trip PGOOD never rose, and just above it PGOOD rose late on the output's
+   slow tail. The same comparison let READY rise early on a slow rail for a
+   part whose offset lies above VREF, since its trip then sat more than 2 %
+   below that part's final output. The wake bench ran without mismatch,
+   and the reg and pgood benches ran their samples apart, so no sample's
+   loop offset met its own comparator.
+
+Fix
+   The comparator watches the rail through a 7/18 divider of res_high_po
+   units (ldo_raildiv), so PGOOD rises at about 1.52 V of rail, where the
+   loop already regulates at 0.5 mA at every corner, and a 1.6 V rail
+   leaves 1.589 V at the pin. The output's settling is left to the soft
+   start and the two SETTLE cycles, which at a steady rail already set
+   READY's time. The comparator's own offset now moves only the rail trip,
+   by about 4.5 mV of rail a sigma. Over the same samples READY rose at
+   15.20 us in every sample at all five corners, at most 0.057 % from the
+   final output, and on rail ramps of 5 to 200 us with EN tied to VIN at
+   most 0.19 % from it, with READY at 1.53 to 1.57 V of rail on the 200 us
+   ramp (``make wake-mismatch``, extracted core).

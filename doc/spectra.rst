@@ -13,12 +13,12 @@ The following table gives the model's PSRR in dB at marked frequencies, and its 
 =========  ====  =====  =======  =====  ======  =========  =======  ===========  ==============
 Corner     Load  1 kHz  100 kHz  1 MHz  10 MHz  27.12 MHz  100 MHz  Dev. <1 MHz  Dev. 1-100 MHz
 =========  ====  =====  =======  =====  ======  =========  =======  ===========  ==============
-typical    50u   68.2   31.3     25.8   31.1    31.5       42.6     0.28         0.6
-typical    500u  65.7   29.8     28.1   16.8    17.6       30.3     0.31         0.4
-slow_cold  50u   63.6   27.1     26.5   31.0    31.0       42.2     0.27         0.4
-slow_cold  500u  55.9   24.7     23.0   19.3    16.9       29.5     0.17         0.5
-fast_hot   50u   61.4   35.2     23.7   26.5    30.3       40.7     0.48         1.6
-fast_hot   500u  52.8   32.5     28.7   18.5    18.5       30.6     0.19         0.5
+typical    50u   68.1   31.3     26.5   31.9    31.7       43.4     0.22         0.7
+typical    500u  65.6   29.8     28.9   18.3    17.6       31.0     0.32         0.5
+slow_cold  50u   63.6   27.1     27.5   32.1    31.1       42.7     0.23         0.5
+slow_cold  500u  55.8   24.7     23.2   21.7    16.9       30.0     0.17         0.7
+fast_hot   50u   61.4   35.2     24.1   27.1    30.7       41.5     0.45         1.7
+fast_hot   500u  52.8   32.5     29.4   20.0    18.8       31.6     0.18         0.6
 =========  ====  =====  =======  =====  ======  =========  =======  ===========  ==============
 
 .. image:: spectra.png
@@ -32,12 +32,12 @@ The full-wave shape is a rectified 13.56 MHz carrier, 100 mV peak to peak at 27.
 =========  ====  ============  =============  ============  ======  ============  =============  ============
 Corner     Load  Full in mVpp  Full out mVpp  27.12 MHz dB  ASK dB  Half in mVpp  Half out mVpp  13.56 MHz dB
 =========  ====  ============  =============  ============  ======  ============  =============  ============
-typical    50u   137.3         5.28           31.4          31.1    99.9          3.79           30.6
-typical    500u  137.0         14.15          17.6          29.7    101.4         18.41          15.4
-slow_cold  50u   137.2         7.37           30.9          26.9    99.9          4.14           30.3
-slow_cold  500u  136.2         18.61          16.9          24.3    101.1         18.02          16.4
-fast_hot   50u   137.3         6.04           30.4          35.0    99.9          5.03           27.7
-fast_hot   500u  137.4         12.46          18.5          32.4    101.1         15.78          16.9
+typical    50u   137.3         5.17           31.6          31.1    99.9          3.61           31.3
+typical    500u  136.8         14.01          17.6          29.7    101.2         16.83          16.3
+slow_cold  50u   137.2         7.24           31.1          26.9    99.9          3.93           31.0
+slow_cold  500u  136.1         18.58          16.9          24.3    100.9         16.95          17.2
+fast_hot   50u   137.3         5.77           30.7          35.1    99.8          4.77           28.3
+fast_hot   500u  137.2         12.13          18.8          32.4    100.9         14.20          17.9
 =========  ====  ============  =============  ============  ======  ============  =============  ============
 
 3 Validity

@@ -1,10 +1,10 @@
 *------------------------------------------------------------------------------
 * ldo_raildiv.spice : rail divider for the power-good comparator
 *------------------------------------------------------------------------------
-* TAP is 7/18 of VIN, so the comparator's trip of about 1.6 % below VREF
-* reads as a rail of about 1.52 V. At sf_cold the loop holds the output
-* within 0.5 % of its final value from 1.505 V of rail at 0.5 mA, and a
-* 1.6 V rail still leaves 1.589 V at the pin with that load.
+* TAP is 7/18 of VIN, so the comparator's trip of about 1.5 % below VREF
+* reads as a rail of about 1.52 V. The loop already regulates there at
+* 0.5 mA at every corner, and a 1.6 V rail still leaves 1.589 V at the pin
+* with that load.
 .subckt ldo_raildiv VIN TAP VSS EN
 
 * upper leg, 11 units of about 80 kohm

@@ -35,15 +35,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # Each load is the pin's switching charge over vdd, greatest of the five
 # corners of the pinload bench (extracted core), plus 0.2 fF/um of route.
 #   pin       gates     route
-#   en_bias   20.8 fF   200 um to ldo_bias, ldo_divider and ldo_pgood
-#   en_amp    60.2 fF   250 um to ldo_ota, ldo_buffer, ldo_pass and ldo_ilim
+#   en_bias   26.9 fF   220 um to ldo_bias, ldo_divider, ldo_pgood and ldo_raildiv
+#   en_amp    56.2 fF   250 um to ldo_ota, ldo_buffer, ldo_pass and ldo_ilim
 #   ilim[*]    1.2 fF   150 um to ldo_ilim
 # READY leaves the macro, and 50 fF is its budget.
 set output_share 0.2
 set outputs      [all_outputs]
 
-set_load 0.061 [get_ports en_bias]
-set_load 0.111 [get_ports en_amp]
+set_load 0.071 [get_ports en_bias]
+set_load 0.107 [get_ports en_amp]
 set_load 0.032 [get_ports {ilim[*]}]
 set_load 0.050 [get_ports ready]
 
