@@ -477,8 +477,9 @@ Fix
 
 Over the 30 fixed-seed mismatch samples of the whole-macro wake, with
 ldo_core placed first so that each sample draws the reg bench's core,
-READY never rose at sample 24 at typical and sf_cold, whose output had
-settled at 1.1866 and 1.1855 V, and rose 21.2 us after EN at sf_cold,
+READY never rose at sample 24 at typical and sf_cold, whose output settles
+at 1.1866 and 1.1855 V (the same samples after the fix), and rose 21.2 us
+after EN at sf_cold,
 sample 17 (``signoff sim signoff/ldo.toml wake_mismatch --corner
 typical,sf_cold``, extracted core). Every other sample raised READY at
 15.2 us.
@@ -490,9 +491,10 @@ Cause
    lay 1.42 to 1.80 % below VREF with a sigma of 0.29 %, so the two were
    only about 2.5 sigma apart. Where the loop settled FB below a sample's
    trip PGOOD never rose, and just above it PGOOD rose late on the output's
-   slow tail. The same comparison let READY rise early on a slow rail for a
-   part whose offset lies above VREF, since its trip then sat more than 2 %
-   below that part's final output. The wake bench ran without mismatch,
+   slow tail. By the same figures, and not run, the comparison could also
+   let READY rise early on a slow rail for a part whose offset lies above
+   VREF, since its trip then sat more than 2 % below that part's final
+   output. The wake bench ran without mismatch,
    and the reg and pgood benches ran their samples apart, so no sample's
    loop offset met its own comparator.
 
