@@ -2,7 +2,7 @@
 * ldo_pgood.spice : power-good comparator against VREF
 *------------------------------------------------------------------------------
 * PGOOD rises when IN comes within about 9 mV (1.5 %) of VREF, and falls
-* about 7 mV lower. The offset is built into the pair's width ratio, so it
+* about 8 mV lower. The offset is built into the pair's width ratio, so it
 * is n UT ln(k) and grows with temperature.
 .subckt ldo_pgood VIN VSS VREF IN IB EN PGOOD
 
@@ -18,8 +18,8 @@ XMBO IB  EN VIN VIN sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XMT  TAIL IB VIN VIN sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, reference fingers 16 % wider than those on IN
-* Near weak inversion at 1 uA, so the width ratio sets the trip 8.5 to
-* 11 mV below VREF. The pair is wide for a 0.3 % sigma of trip, because
+* Near weak inversion at 1 uA, so the width ratio sets the trip 8 to
+* 10 mV below VREF. The pair is wide for a 0.3 % sigma of trip, because
 * lvt matches poorly. Its well is tied to TAIL, as in the OTA.
 XMR1 DR VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18
 XMR2 DR VREF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=9.3 l=2 ad=2.697 as=2.697 pd=19.18 ps=19.18
